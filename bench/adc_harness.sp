@@ -1,0 +1,26 @@
+* Converter with its control and board-side sources
+.subckt adc_harness vin_src_p vin_src_n clk_src rst_src start_src pd_src code valid
++ vdda vssa
+
+* input through 100 ohm per side
+Rinp vin_src_p vinp 100
+Rinn vin_src_n vinn 100
+
+Xboard vrefp vrefn vthp vthn vssa adc_board
+
+* clock and logic pins
+Rclk clk_src clk 50
+Rpd pd_src pd 50
+Rrst rst_src rst_n 50
+Rstart start_src start 50
+
+Xcore vinp vinn vrefp vrefn vthp vthn pd clk samp lvl bank sela_p sela_m selb_p selb_m
++ cclk d_hi d_lo vdda vssa adc_core
+
+Xlogic clk rst_n start pd d_hi d_lo samp lvl bank sela_p sela_m selb_p selb_m cclk
++ data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 valid solace_logic
+
+* output code as a voltage for the measurements, 1 V per LSB
+Bcode code vssa V = (v(data0) + 2*v(data1) + 4*v(data2) + 8*v(data3) + 16*v(data4)
++ + 32*v(data5) + 64*v(data6) + 128*v(data7) + 256*v(data8) + 512*v(data9)) / {vdd}
+.ends adc_harness

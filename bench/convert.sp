@@ -1,0 +1,74 @@
+SOLACE convert bench: eight DC inputs back to back
+.include $ROOT/cells/wires.sp
+.include $ROOT/cells/cls_stage.sp
+.include $ROOT/cells/adc_core.sp
+.include $ROOT/bench/solace_logic.sp
+.include $ROOT/bench/adc_board.sp
+.include $ROOT/bench/adc_harness.sp
+
+* LSB of the 1.6 V differential full scale
+.param lsb={1.6/1024}
+.param t_first=1510.5n
+.param t_conv=2000n
+
+* inputs at code centres: two endpoints, two beside the major transitions, four spread
+.param n0=-499 n1=-371 n2=-129 n3=-40 n4=53 n5=127 n6=301 n7=499
+.csparam n0={n0} n1={n1} n2={n2} n3={n3} n4={n4} n5={n5} n6={n6} n7={n7}
+
+Vdd vdda 0 {vdd}
+
+* each input is applied half a conversion before it is sampled
+Vinp vin_p 0 pwl(0 {0.5*vdd+0.5*n0*lsb}
++ {t_first+0.5*t_conv} {0.5*vdd+0.5*n0*lsb} {t_first+0.5*t_conv+10n} {0.5*vdd+0.5*n1*lsb}
++ {t_first+1.5*t_conv} {0.5*vdd+0.5*n1*lsb} {t_first+1.5*t_conv+10n} {0.5*vdd+0.5*n2*lsb}
++ {t_first+2.5*t_conv} {0.5*vdd+0.5*n2*lsb} {t_first+2.5*t_conv+10n} {0.5*vdd+0.5*n3*lsb}
++ {t_first+3.5*t_conv} {0.5*vdd+0.5*n3*lsb} {t_first+3.5*t_conv+10n} {0.5*vdd+0.5*n4*lsb}
++ {t_first+4.5*t_conv} {0.5*vdd+0.5*n4*lsb} {t_first+4.5*t_conv+10n} {0.5*vdd+0.5*n5*lsb}
++ {t_first+5.5*t_conv} {0.5*vdd+0.5*n5*lsb} {t_first+5.5*t_conv+10n} {0.5*vdd+0.5*n6*lsb}
++ {t_first+6.5*t_conv} {0.5*vdd+0.5*n6*lsb} {t_first+6.5*t_conv+10n} {0.5*vdd+0.5*n7*lsb})
+Vinn vin_n 0 pwl(0 {0.5*vdd-0.5*n0*lsb}
++ {t_first+0.5*t_conv} {0.5*vdd-0.5*n0*lsb} {t_first+0.5*t_conv+10n} {0.5*vdd-0.5*n1*lsb}
++ {t_first+1.5*t_conv} {0.5*vdd-0.5*n1*lsb} {t_first+1.5*t_conv+10n} {0.5*vdd-0.5*n2*lsb}
++ {t_first+2.5*t_conv} {0.5*vdd-0.5*n2*lsb} {t_first+2.5*t_conv+10n} {0.5*vdd-0.5*n3*lsb}
++ {t_first+3.5*t_conv} {0.5*vdd-0.5*n3*lsb} {t_first+3.5*t_conv+10n} {0.5*vdd-0.5*n4*lsb}
++ {t_first+4.5*t_conv} {0.5*vdd-0.5*n4*lsb} {t_first+4.5*t_conv+10n} {0.5*vdd-0.5*n5*lsb}
++ {t_first+5.5*t_conv} {0.5*vdd-0.5*n5*lsb} {t_first+5.5*t_conv+10n} {0.5*vdd-0.5*n6*lsb}
++ {t_first+6.5*t_conv} {0.5*vdd-0.5*n6*lsb} {t_first+6.5*t_conv+10n} {0.5*vdd-0.5*n7*lsb})
+
+* 12 MHz clock, reset, start held high from 1.45 us, never powered down
+Vclk clk 0 pulse(0 {vdd} 10n 1n 1n 40.667n 83.333n)
+Vrst rst_n 0 pwl(0 0 50n 0 51n {vdd})
+Vstart start 0 pwl(0 0 1450n 0 1451n {vdd})
+Vpd pd 0 0
+
+Xadc vin_p vin_n clk rst_n start pd code valid vdda 0 adc_harness
+
+.control
+set num_threads=1
+save v(code) v(valid) i(Vdd)
+tran 0.5n 17.7u
+
+* read each code while valid falls
+meas tran code1 find v(code) when v(valid)=0.9 fall=1
+meas tran code2 find v(code) when v(valid)=0.9 fall=2
+meas tran code3 find v(code) when v(valid)=0.9 fall=3
+meas tran code4 find v(code) when v(valid)=0.9 fall=4
+meas tran code5 find v(code) when v(valid)=0.9 fall=5
+meas tran code6 find v(code) when v(valid)=0.9 fall=6
+meas tran code7 find v(code) when v(valid)=0.9 fall=7
+meas tran code8 find v(code) when v(valid)=0.9 fall=8
+echo "$&n0 $&code1" > convert.dat
+echo "$&n1 $&code2" >> convert.dat
+echo "$&n2 $&code3" >> convert.dat
+echo "$&n3 $&code4" >> convert.dat
+echo "$&n4 $&code5" >> convert.dat
+echo "$&n5 $&code6" >> convert.dat
+echo "$&n6 $&code7" >> convert.dat
+echo "$&n7 $&code8" >> convert.dat
+
+* average analog current over the eight conversions
+meas tran supply avg i(Vdd) from=1510n to=17510n
+let active = -supply*1e3
+echo "active_ma = $&active"
+.endc
+.end

@@ -1,0 +1,32 @@
+# Residue bench figures
+source [file join [file dirname [info script]] measure.tcl]
+
+set vref 0.8
+set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+puts "residue: reading [file join $directory residue.dat]"
+set rows [measure::read_rows [file join $directory residue.dat] 5]
+
+# Errors against the ideal first residue and against the ideal second cycle from the measured first
+set first_errors {}
+set hold_errors {}
+set zero_row ""
+foreach row $rows {
+    lassign $row vin d1 d2 r1 r2
+    set first_error [expr {$r1 - (2.0 * $vin - $d1 * $vref)}]
+    set hold_error [expr {$r2 - (2.0 * $r1 - $d2 * $vref)}]
+    lappend first_errors $first_error
+    lappend hold_errors $hold_error
+    if {$vin == 0} {
+        set zero_row [list $first_error $hold_error]
+    }
+}
+if {$zero_row eq ""} {
+    error "residue: no zero input to take the offset from"
+}
+lassign $zero_row first_offset hold_offset
+puts [format "residue: offsets %.3f mV first cycle, %.3f mV second cycle" \
+          [expr {$first_offset * 1e3}] [expr {$hold_offset * 1e3}]]
+
+measure::figure error_mv [expr {1e3 * [measure::max_abs_from $first_errors $first_offset]}]
+measure::figure hold_error_mv [expr {1e3 * [measure::max_abs_from $hold_errors $hold_offset]}]
+measure::figure offset_mv [expr {1e3 * $first_offset}]

@@ -1,0 +1,40 @@
+SOLACE wake bench: first conversion 1 us after power-down release
+.include $ROOT/cells/wires.sp
+.include $ROOT/cells/cls_stage.sp
+.include $ROOT/cells/adc_core.sp
+.include $ROOT/bench/solace_logic.sp
+.include $ROOT/bench/adc_board.sp
+.include $ROOT/bench/adc_harness.sp
+
+* input of 448 LSB, where a gain still settling shows most
+.param lsb={1.6/1024}
+.param vin={448*lsb}
+
+Vdd vdda 0 {vdd}
+Vinp vin_p 0 {0.5*vdd+0.5*vin}
+Vinn vin_n 0 {0.5*vdd-0.5*vin}
+
+* released from power-down at 1 us, start 1 us later, then back to back
+Vclk clk 0 pulse(0 {vdd} 10n 1n 1n 40.667n 83.333n)
+Vrst rst_n 0 pwl(0 0 50n 0 51n {vdd})
+Vpd pd 0 pwl(0 {vdd} 1000n {vdd} 1001n 0)
+Vstart start 0 pwl(0 0 2000n 0 2001n {vdd})
+
+Xadc vin_p vin_n clk rst_n start pd code valid vdda 0 adc_harness
+
+* decoupling and CMFB nodes discharged by leakage during a long power-down
+.ic v(xadc.xcore.vcm)=0 v(xadc.xcore.xstage.cmc)=0
+
+.control
+set num_threads=1
+save v(code) v(valid)
+tran 0.5n 12.2u
+
+meas tran first find v(code) when v(valid)=0.9 fall=1
+meas tran fourth find v(code) when v(valid)=0.9 fall=4
+meas tran settled find v(code) when v(valid)=0.9 fall=5
+echo "1 $&first" > wake.dat
+echo "4 $&fourth" >> wake.dat
+echo "5 $&settled" >> wake.dat
+.endc
+.end

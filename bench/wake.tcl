@@ -1,0 +1,20 @@
+# Wake bench figures
+source [file join [file dirname [info script]] measure.tcl]
+
+set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+puts "wake: reading [file join $directory wake.dat]"
+set rows [measure::read_rows [file join $directory wake.dat] 2]
+if {[llength $rows] != 3} {
+    error "wake: expected three codes, found [llength $rows]"
+}
+
+# Hold the first code against the last, and show how still the last ones are
+lassign [lindex $rows 0] index first
+lassign [lindex $rows 1] index fourth
+lassign [lindex $rows 2] index settled
+set first [expr {round($first)}]
+set fourth [expr {round($fourth)}]
+set settled [expr {round($settled)}]
+puts "wake: codes $first $fourth $settled"
+measure::figure error_lsb [expr {abs($first - $settled)}]
+measure::figure settled_drift_lsb [expr {abs($fourth - $settled)}]

@@ -1,0 +1,260 @@
+* Stage switch network
+.subckt switches_inv a y vdda vssa wn=0.42 wp=0.84
+XMN y a vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP y a vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends switches_inv
+
+.subckt switches_nand2 a b y vdda vssa
+* stack of two, doubled width
+XMN1 y a x vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN2 x b vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP1 y a vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP2 y b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends switches_nand2
+
+.subckt switches_nand3 a b c y vdda vssa
+* stack of three, tripled width
+XMN1 y a x1 vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMN2 x1 b x2 vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMN3 x2 c vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMP1 y a vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP2 y b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP3 y c vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends switches_nand3
+
+.subckt switches_nand4 a b c d y vdda vssa
+* stack of four, quadrupled width
+XMN1 y a x1 vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMN2 x1 b x2 vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMN3 x2 c x3 vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMN4 x3 d vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMP1 y a vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP2 y b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP3 y c vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP4 y d vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends switches_nand4
+
+.subckt switches_nor2 a b y vdda vssa
+* series pull-up, widened for the stack and the hole mobility
+XMN1 y a vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN2 y b vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP1 x a vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMP2 y b x vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+.ends switches_nor2
+
+.subckt switches_delay a y yb vdda vssa lc=4
+* long-channel inverter, about 3 ns into the MOS load at lc=4
+XMN m a vssa vssa sky130_fd_pr__nfet_01v8 L={lc} W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP m a vdda vdda sky130_fd_pr__pfet_01v8 L={lc/2} W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* MOS load, one of each type so the rising and falling ramps see similar capacitance
+XCN vssa m vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCP vdda m vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* restoring stages
+XI1 m yb vdda vssa switches_inv
+XI2 yb y vdda vssa switches_inv
+.ends switches_delay
+
+.subckt switches_drive ctlb gn gp vdda vssa wn=0.84 wp=1.68
+* two inverters, gate of the NMOS half first, then the PMOS half
+XI1 ctlb gn vdda vssa switches_inv wn={wn} wp={wp}
+XI2 gn gp vdda vssa switches_inv wn={wn} wp={wp}
+.ends switches_drive
+
+.subckt switches_tg a b gn gp vdda vssa wn=5 wp=14
+* low-Vt pair, PMOS at its 0.35 um minimum length
+XMN a gn b vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP a gp b vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends switches_tg
+
+.subckt switches clk samp lvl bank sela_p sela_m selb_p selb_m cclk pd comp_clk ph_a ph_r vinp vinn vrefp vrefn vcm resp resn sump sumn oap oan cai_p cao_p cbi_p cbo_p cai_n cao_n cbi_n cbo_n vdda vssa
+
+* buffer prompt inputs
+XIS0 samp sb0 vdda vssa switches_inv
+XIS1 sb0 s0 vdda vssa switches_inv
+XIL0 lvl lb0 vdda vssa switches_inv
+XIL1 lb0 l0 vdda vssa switches_inv
+XIB0 bank bb0 vdda vssa switches_inv
+XIB1 bb0 b0 vdda vssa switches_inv
+
+* delay inputs, first tap for outer turn-off, second tap for every turn-on
+XDS1 s0 s1 sb1 vdda vssa switches_delay
+XDS2 s1 s1x s1xb vdda vssa switches_delay
+XDS3 s1x s2 sb2 vdda vssa switches_delay
+XDL1 l0 l1 lb1 vdda vssa switches_delay
+XDL2 l1 l1x l1xb vdda vssa switches_delay
+XDL3 l1x l2 lb2 vdda vssa switches_delay
+XDB1 b0 b1 bb1 vdda vssa switches_delay
+XDB2 b1 b1x b1xb vdda vssa switches_delay
+XDB3 b1x b2 bb2 vdda vssa switches_delay
+XDAP1 sela_p ap1 apb1 vdda vssa switches_delay
+XDAP2 ap1 ap1x ap1xb vdda vssa switches_delay
+XDAP3 ap1x ap2 apb2 vdda vssa switches_delay
+XDAM1 sela_m am1 amb1 vdda vssa switches_delay
+XDAM2 am1 am1x am1xb vdda vssa switches_delay
+XDAM3 am1x am2 amb2 vdda vssa switches_delay
+XDBP1 selb_p bp1 bpb1 vdda vssa switches_delay
+XDBP2 bp1 bp1x bp1xb vdda vssa switches_delay
+XDBP3 bp1x bp2 bpb2 vdda vssa switches_delay
+XDBM1 selb_m bm1 bmb1 vdda vssa switches_delay
+XDBM2 bm1 bm1x bm1xb vdda vssa switches_delay
+XDBM3 bm1x bm2 bmb2 vdda vssa switches_delay
+
+* decode inner switches from prompt and second-tap inputs
+XGTIE s0 s2 tieb vdda vssa switches_nand2
+XGAVCM bb0 lb0 bb2 lb2 avcmb vdda vssa switches_nand4
+XGAOA bb0 l0 bb2 l2 aoab vdda vssa switches_nand4
+XGASUM b0 b2 asumb vdda vssa switches_nand2
+XGBVCM b0 lb0 b2 lb2 bvcmb vdda vssa switches_nand4
+XGBOA b0 l0 b2 l2 boab vdda vssa switches_nand4
+XGBSUM bb0 bb2 bsumb vdda vssa switches_nand2
+
+* decode outer switches from first-tap and second-tap inputs
+XGIN s1 s2 inb vdda vssa switches_nand2
+XGDIR sb1 lb1 sb2 lb2 dirb vdda vssa switches_nand4
+XGARES1 b1 sb1 ares1 vdda vssa switches_nand2
+XGARES2 b2 sb2 ares2 vdda vssa switches_nand2
+XGARES ares1 ares2 aresb vdda vssa switches_nand2
+XGBRES1 bb1 sb1 bres1 vdda vssa switches_nand2
+XGBRES2 bb2 sb2 bres2 vdda vssa switches_nand2
+XGBRES bres1 bres2 bresb vdda vssa switches_nand2
+XGAP1 b1 sb1 ap1 apx1 vdda vssa switches_nand3
+XGAP2 b2 sb2 ap2 apx2 vdda vssa switches_nand3
+XGAP apx1 apx2 apon vdda vssa switches_nor2
+XIAP apon apb vdda vssa switches_inv
+XGAM1 b1 sb1 am1 amx1 vdda vssa switches_nand3
+XGAM2 b2 sb2 am2 amx2 vdda vssa switches_nand3
+XGAM amx1 amx2 amon vdda vssa switches_nor2
+XIAM amon amb vdda vssa switches_inv
+XGAZ1 b1 sb1 apb1 amb1 azx1 vdda vssa switches_nand4
+XGAZ2 b2 sb2 apb2 amb2 azx2 vdda vssa switches_nand4
+XGAZ azx1 azx2 azon vdda vssa switches_nor2
+XIAZ azon azb vdda vssa switches_inv
+XGBP1 bb1 sb1 bp1 bpx1 vdda vssa switches_nand3
+XGBP2 bb2 sb2 bp2 bpx2 vdda vssa switches_nand3
+XGBP bpx1 bpx2 bpon vdda vssa switches_nor2
+XIBP bpon bpb vdda vssa switches_inv
+XGBM1 bb1 sb1 bm1 bmx1 vdda vssa switches_nand3
+XGBM2 bb2 sb2 bm2 bmx2 vdda vssa switches_nand3
+XGBM bmx1 bmx2 bmon vdda vssa switches_nor2
+XIBM bmon bmb vdda vssa switches_inv
+XGBZ1 bb1 sb1 bpb1 bmb1 bzx1 vdda vssa switches_nand4
+XGBZ2 bb2 sb2 bpb2 bmb2 bzx2 vdda vssa switches_nand4
+XGBZ bzx1 bzx2 bzon vdda vssa switches_nor2
+XIBZ bzon bzb vdda vssa switches_inv
+
+* drive gates, sized to the two switches of each control
+XDRTIE tieb gn_tie gp_tie vdda vssa switches_drive
+XDRAVCM avcmb gn_avcm gp_avcm vdda vssa switches_drive
+XDRAOA aoab gn_aoa gp_aoa vdda vssa switches_drive
+XDRASUM asumb gn_asum gp_asum vdda vssa switches_drive
+XDRBVCM bvcmb gn_bvcm gp_bvcm vdda vssa switches_drive
+XDRBOA boab gn_boa gp_boa vdda vssa switches_drive
+XDRBSUM bsumb gn_bsum gp_bsum vdda vssa switches_drive
+XDRARES aresb gn_ares gp_ares vdda vssa switches_drive
+XDRAP apb gn_ap gp_ap vdda vssa switches_drive
+XDRAM amb gn_am gp_am vdda vssa switches_drive
+XDRAZ azb gn_az gp_az vdda vssa switches_drive
+XDRBRES bresb gn_bres gp_bres vdda vssa switches_drive
+XDRBP bpb gn_bp gp_bp vdda vssa switches_drive
+XDRBM bmb gn_bm gp_bm vdda vssa switches_drive
+XDRBZ bzb gn_bz gp_bz vdda vssa switches_drive
+* input switch gates are about 0.9 pF, so a tapered chain
+XIIN1 inb in1 vdda vssa switches_inv wn=0.84 wp=1.68
+XIIN2 in1 in2 vdda vssa switches_inv wn=2.5 wp=5
+XIIN3 in2 gn_in vdda vssa switches_inv wn=8 wp=16
+XIIN4 in1 in3 vdda vssa switches_inv wn=0.84 wp=1.68
+XIIN5 in3 in4 vdda vssa switches_inv wn=2.5 wp=5
+XIIN6 in4 gp_in vdda vssa switches_inv wn=8 wp=16
+
+* drive direct switch with slow off edges
+* The NMOS gate falls and the PMOS gate rises through long-channel current limiters
+* in about 3 ns, so the channel charge drains into the OTA output and not into res.
+XIDIR dirb diron vdda vssa switches_inv
+XMDN1 gn_dir dirb vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMDN2 gn_dir dirb xdn vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* starved pull-down, sets the off ramp of the NMOS gate
+XMDN3 xdn vdda vssa vssa sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDP1 gp_dir diron vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMDP2 gp_dir diron xdp vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* starved pull-up, sets the off ramp of the PMOS gate
+XMDP3 xdp vssa vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* input switches, sized for 500 ohm at 1.0 V in ss_cold where the NMOS is nearly off
+XSINP vinp resp gn_in gp_in vdda vssa switches_tg wn=40 wp=140
+XSINN vinn resn gn_in gp_in vdda vssa switches_tg wn=40 wp=140
+
+* OTA ties, at common mode
+XSTIEP oap sump gn_tie gp_tie vdda vssa switches_tg wn=8 wp=6
+XSTIEN oan sumn gn_tie gp_tie vdda vssa switches_tg wn=8 wp=6
+
+* direct switches and their res-side dummies
+XSDIRP oap resp gn_dir gp_dir vdda vssa switches_tg wn=5 wp=14
+XSDIRN oan resn gn_dir gp_dir vdda vssa switches_tg wn=5 wp=14
+* half-size dummies with both terminals on res, clocked in antiphase
+XMDUMNP resp gp_dir resp vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XMDUMPP resp gn_dir resp vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMDUMNN resn gp_dir resn vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XMDUMPN resn gn_dir resn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* bank A inner plate, common-mode switches
+XSAVCMP cai_p vcm gn_avcm gp_avcm vdda vssa switches_tg wn=8 wp=6
+XSAOAP cai_p oap gn_aoa gp_aoa vdda vssa switches_tg wn=8 wp=6
+XSASUMP cai_p sump gn_asum gp_asum vdda vssa switches_tg wn=8 wp=6
+XSAVCMN cai_n vcm gn_avcm gp_avcm vdda vssa switches_tg wn=8 wp=6
+XSAOAN cai_n oan gn_aoa gp_aoa vdda vssa switches_tg wn=8 wp=6
+XSASUMN cai_n sumn gn_asum gp_asum vdda vssa switches_tg wn=8 wp=6
+
+* bank A outer plate, full signal range
+XSARESP cao_p resp gn_ares gp_ares vdda vssa switches_tg wn=5 wp=14
+XSAPP cao_p vrefp gn_ap gp_ap vdda vssa switches_tg wn=5 wp=14
+XSAMP cao_p vrefn gn_am gp_am vdda vssa switches_tg wn=5 wp=14
+XSAZP cao_p vcm gn_az gp_az vdda vssa switches_tg wn=8 wp=6
+XSARESN cao_n resn gn_ares gp_ares vdda vssa switches_tg wn=5 wp=14
+XSAPN cao_n vrefn gn_ap gp_ap vdda vssa switches_tg wn=5 wp=14
+XSAMN cao_n vrefp gn_am gp_am vdda vssa switches_tg wn=5 wp=14
+XSAZN cao_n vcm gn_az gp_az vdda vssa switches_tg wn=8 wp=6
+
+* bank B inner plate
+XSBVCMP cbi_p vcm gn_bvcm gp_bvcm vdda vssa switches_tg wn=8 wp=6
+XSBOAP cbi_p oap gn_boa gp_boa vdda vssa switches_tg wn=8 wp=6
+XSBSUMP cbi_p sump gn_bsum gp_bsum vdda vssa switches_tg wn=8 wp=6
+XSBVCMN cbi_n vcm gn_bvcm gp_bvcm vdda vssa switches_tg wn=8 wp=6
+XSBOAN cbi_n oan gn_boa gp_boa vdda vssa switches_tg wn=8 wp=6
+XSBSUMN cbi_n sumn gn_bsum gp_bsum vdda vssa switches_tg wn=8 wp=6
+
+* bank B outer plate
+XSBRESP cbo_p resp gn_bres gp_bres vdda vssa switches_tg wn=5 wp=14
+XSBPP cbo_p vrefp gn_bp gp_bp vdda vssa switches_tg wn=5 wp=14
+XSBMP cbo_p vrefn gn_bm gp_bm vdda vssa switches_tg wn=5 wp=14
+XSBZP cbo_p vcm gn_bz gp_bz vdda vssa switches_tg wn=8 wp=6
+XSBRESN cbo_n resn gn_bres gp_bres vdda vssa switches_tg wn=5 wp=14
+XSBPN cbo_n vrefn gn_bp gp_bp vdda vssa switches_tg wn=5 wp=14
+XSBMN cbo_n vrefp gn_bm gp_bm vdda vssa switches_tg wn=5 wp=14
+XSBZN cbo_n vcm gn_bz gp_bz vdda vssa switches_tg wn=8 wp=6
+
+* gate comparator clock
+* A reset request waits while neither the input nor the direct switch drives res.
+XGUND gn_in gn_dir undriven vdda vssa switches_nor2
+XGREQ cclk undriven reqb vdda vssa switches_nor2
+XGCMP reqb pd cmp0 vdda vssa switches_nor2
+XICMP1 cmp0 cmp1 vdda vssa switches_inv wn=0.84 wp=1.68
+XICMP2 cmp1 comp_clk vdda vssa switches_inv wn=2 wp=4
+
+* generate CMFB phases
+XICLK clk clkb vdda vssa switches_inv
+XIPD pd pdb vdda vssa switches_inv
+XGRIN clkb pdb rin vdda vssa switches_nand2
+XGAIN clk pd ain vdda vssa switches_nor2
+XGPR rin ad prb vdda vssa switches_nand2
+XGPA ain rd pab vdda vssa switches_nand2
+* feedback delays set the non-overlap gap
+XDPR prb rd rdb vdda vssa switches_delay
+XDPA pab ad adb vdda vssa switches_delay
+XIPR1 prb pr1 vdda vssa switches_inv
+XIPR2 pr1 pr2 vdda vssa switches_inv wn=0.84 wp=1.68
+XIPR3 pr2 ph_r vdda vssa switches_inv wn=2 wp=4
+XIPA1 pab pa1 vdda vssa switches_inv
+XIPA2 pa1 pa2 vdda vssa switches_inv wn=0.84 wp=1.68
+XIPA3 pa2 ph_a vdda vssa switches_inv wn=2 wp=4
+
+.ends switches

@@ -1,0 +1,94 @@
+# Bench post-script tests
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+
+# Run one post script on a case file copied in as the bench's data file
+proc run_post {script case data} {
+    global root cases env
+    set directory [makeDirectory post_[file rootname $case]]
+    foreach old [glob -nocomplain -directory $directory *] { file delete $old }
+    if {$case ne ""} {
+        file copy -force [file join $cases $case] [file join $directory $data]
+    }
+    set saved [array get env SIGNOFF_DIR]
+    set env(SIGNOFF_DIR) $directory
+    try {
+        set output [exec tclsh [file join $root bench $script] 2>@1]
+    } finally {
+        unset env(SIGNOFF_DIR)
+        array set env $saved
+    }
+    set figures {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            lappend figures $name [format %.4g $value]
+        }
+    }
+    return $figures
+}
+
+# Convert
+test convert-ideal {ideal codes} -body {
+    run_post convert.tcl convert_ideal.dat convert.dat
+} -result {inl_lsb 0 offset_lsb 0 gain_error_pct 0}
+
+test convert-known {one code off, offset of three, gain of one percent} -body {
+    run_post convert.tcl convert_known.dat convert.dat
+} -result {inl_lsb 1 offset_lsb 3 gain_error_pct 1}
+
+test convert-order {the same codes in another order} -body {
+    run_post convert.tcl convert_shuffled.dat convert.dat
+} -result {inl_lsb 1 offset_lsb 3 gain_error_pct 1}
+
+test convert-missing {no data file} -body {
+    run_post convert.tcl "" convert.dat
+} -returnCodes error -match glob -result {*missing*}
+
+test convert-garbled {a failed measurement in the file} -body {
+    run_post convert.tcl convert_garbled.dat convert.dat
+} -returnCodes error -match glob -result {*not a number*}
+
+test convert-count {seven codes are not eight} -body {
+    run_post convert.tcl convert_seven.dat convert.dat
+} -returnCodes error -match glob -result {*eight*}
+
+# Residue
+test residue-known {offset removed, worst error at the top, hold error at the bottom} -body {
+    run_post residue.tcl residue_known.dat residue.dat
+} -result {error_mv 0.5 hold_error_mv 1.2 offset_mv 2}
+
+test residue-no-zero {no zero input to take the offset from} -body {
+    run_post residue.tcl residue_no_zero.dat residue.dat
+} -returnCodes error -match glob -result {*zero input*}
+
+# Wake
+test wake-known {first code three below the settled one} -body {
+    run_post wake.tcl wake_known.dat wake.dat
+} -result {error_lsb 3 settled_drift_lsb 1}
+
+test wake-garbled {a failed measurement} -body {
+    run_post wake.tcl wake_garbled.dat wake.dat
+} -returnCodes error -match glob -result {*not a number*}
+
+# Loop
+test loop-known {the smallest margins, whichever row holds them} -body {
+    run_post loop.tcl loop_known.dat loop.dat
+} -result {ota_pm_deg 58.5 cmfb_pm_deg 47 ota_gain_db 72 ota_gain_pos_db 69.5 ota_gain_neg_db 68.1}
+
+test loop-short {a missing network fails} -body {
+    run_post loop.tcl loop_short.dat loop.dat
+} -returnCodes error -match glob -result {*nine networks*}
+
+# Startup
+test startup-known {a step 300 ns after release and 450 ns after the ramp} -body {
+    run_post startup.tcl startup_known.dat startup.dat
+} -result {settle_ns 450}
+
+test startup-never {a line still moving at the end fails} -body {
+    run_post startup.tcl startup_never.dat startup.dat
+} -returnCodes error -match glob -result {*never settles*}
+
+cleanupTests
