@@ -2,8 +2,8 @@
 
 BUILD := build
 SOURCES := rtl/solace_ctrl.sv bench/cosim/solace_ctrl_cosim.sv
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DEMO_DIR := $(BUILD)/signoff/solace.sim.convert/spec/convert/tt
 
 .PHONY: all cosim decks demo test unit signoff clean
 
@@ -22,14 +22,16 @@ decks: bench/residue.sp
 bench/residue.sp: bench/residue_deck.tcl
 	tclsh bench/residue_deck.tcl $@
 
-# One conversion run at typical, printing its codes
+# Eight conversions at typical on transistors, then their codes
 demo: all
 	signoff sim signoff/solace.toml convert --corner tt
+	@echo "input (LSB)  code"
+	@cat $(DEMO_DIR)/convert.dat
 
-# Unit tests of the bench measurements, then the whole sign-off
+# Unit tests of the measurements and the control, then the whole sign-off
 test: unit signoff
 
-unit:
+unit: cosim
 	tclsh tests/run.tcl
 
 signoff: all

@@ -1,8 +1,8 @@
 * StrongARM comparator testbench
 
-.param period=83.333n delay=20n strobes=80 span=40m
+.param period=83.333n delay=20n strobes=80 span=60m
 
-* supply
+* supplies
 Vdda vdda 0 {vdd}
 Vssa vssa 0 0
 
@@ -48,6 +48,8 @@ Cqblo qblo 0 10f
 
 .control
 set num_threads=1
+
+* Keep these in step with the .param line, because .control cannot read parameters.
 let period = 83.333e-9
 let delay = 20e-9
 let strobes = 80
@@ -57,7 +59,7 @@ let tfirst = delay + 0.15e-9
 let tsecond = tfirst + period
 let tkick = tfirst - 1e-9
 echo "ramp transient: $&strobes strobes each way"
-tran 0.2n $&tend 0 2n
+tran 1n $&tend 0 10n
 
 * find the strobe where each output first changes
 let vhalf = vdda[0]/2

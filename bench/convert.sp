@@ -46,7 +46,7 @@ Xadc vin_p vin_n clk rst_n start pd code valid vdda 0 adc_harness
 .control
 set num_threads=1
 save v(code) v(valid) i(Vdd)
-tran 0.5n 17.7u
+tran 0.5n 17.7u 0 5n
 
 * read each code while valid falls
 meas tran code1 find v(code) when v(valid)=0.9 fall=1

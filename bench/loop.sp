@@ -43,14 +43,15 @@ Vbreak_p ota_inn sump dc 0 ac 0
 Vbreak_n ota_inp sumn dc 0 ac 0
 Vbreak_cm cmc_ota cmc dc 0 ac 0
 
-* operating point only: 1 Tohm paths give the floating summing nodes and cmc the DC
+* operating point only: 1 Gohm paths give the floating summing nodes and cmc the DC
 * level that the switched loops hold, and are open at every frequency that is plotted
-Rdc_p oap sump 1T
-Rdc_n oan sumn 1T
+Rdc_p oap sump 1G
+Rdc_n oan sumn 1G
 Ecm cmc_dc 0 vol='v(vbcm) + 0.5*(v(oap)+v(oan)) - v(vcm)'
-Rdc_cm cmc_dc cmc 1T
+Rdc_cm cmc_dc cmc 1G
 
-* open-loop gain: a second OTA with its own CMFB, outputs held apart by a DC offset in a 1e6 s feedback path
+* open-loop gain: a second OTA with its own CMFB, outputs held apart by a DC offset in an
+* inductive feedback path that is closed at DC and open at the 1 Hz where the gain is read
 Xbias_gain pd gvbn gvbnc gvbp gvbpc gvbcm gvcm vdda 0 bias
 Xota_gain ginp ginn goutp goutn gcmc gvbn gvbnc gvbp gvbpc vdda 0 ota
 Xcmfb_gain goutp goutn gcmc gvcm gvbcm ph_a_gain ph_r_gain vdda 0 cmfb
@@ -58,8 +59,8 @@ Vph_a_gain ph_a_gain 0 {vdd}
 Vph_r_gain ph_r_gain 0 0
 Cload_p goutp 0 1.6p
 Cload_n goutn 0 1.6p
-Rfb_p goutp gfbp 1Meg
-Rfb_n goutn gfbn 1Meg
+Lfb_p goutp gfbp 1G
+Lfb_n goutn gfbn 1G
 Cfb_p gfbp 0 1
 Cfb_n gfbn 0 1
 Voffset_p gfbp goffp dc 0
@@ -67,7 +68,7 @@ Voffset_n gfbn goffn dc 0
 Vtest_p ginn goffp dc 0 ac 0.5
 Vtest_n ginp goffn dc 0 ac -0.5
 Egcm gcmc_dc 0 vol='v(gvbcm) + 0.5*(v(goutp)+v(goutn)) - v(gvcm)'
-Rgcm gcmc_dc gcmc 1T
+Rgcm gcmc_dc gcmc 1G
 
 .control
 set num_threads=1
@@ -105,25 +106,27 @@ foreach phase 0 1 2
     alter @vbreak_n[acmag] = 0.5
     alter @vbreak_n[acphase] = 180
     alter @vbreak_cm[acmag] = 0
-    ac dec 40 1k 10G
+    ac dec 20 1k 10G
     let loop_dm = -(v(sump) - v(sumn)) / (v(ota_inn) - v(ota_inp))
     let loop_dm_db = db(loop_dm)
     let loop_dm_phase = 180 / pi * cph(loop_dm)
     meas ac dm_ugf when loop_dm_db=0 fall=1
-    meas ac dm_phase find loop_dm_phase at=dm_ugf
+    meas ac dm_phase find loop_dm_phase at=$&dm_ugf
     let dm_pm = 180 + dm_phase
+    set dm_margin = $&dm_pm
+    set dm_crossover = $&dm_ugf
 
     alter @vbreak_p[acmag] = 0
     alter @vbreak_n[acmag] = 0
     alter @vbreak_cm[acmag] = 1
-    ac dec 40 1k 10G
+    ac dec 20 1k 10G
     let loop_cm = -v(cmc) / v(cmc_ota)
     let loop_cm_db = db(loop_cm)
     let loop_cm_phase = 180 / pi * cph(loop_cm)
     meas ac cm_ugf when loop_cm_db=0 fall=1
-    meas ac cm_phase find loop_cm_phase at=cm_ugf
+    meas ac cm_phase find loop_cm_phase at=$&cm_ugf
     let cm_pm = 180 + cm_phase
-    echo "$phase $decision $&dm_pm $&cm_pm $&dm_ugf" >> loop.dat
+    echo "$phase $decision $dm_margin $&cm_pm $dm_crossover" >> loop.dat
   end
 end
 
@@ -137,8 +140,7 @@ foreach swing 0 0.4 -0.4
   let gain = (v(goutp) - v(goutn)) / (v(ginn) - v(ginp))
   let gain_db = db(gain)
   meas ac gain_low find gain_db at=1
-  meas ac out_p find v(goutp) at=1
-  echo "gain $swing $&gain_low $&out_p" >> loop.dat
+  echo "gain $swing $&gain_low" >> loop.dat
 end
 .endc
 .end

@@ -126,7 +126,7 @@ Xcore vinp vinn vrefp vrefn vthp vthn pd clk samp lvl bank sela_p sela_m selb_p 
 .control
 set num_threads=1
 save v(xcore.resp) v(xcore.resn)
-tran 0.5n $stop
+tran 0.5n $stop 0 5n
 [join $measures "\n"]
 [join $records "\n"]
 .endc

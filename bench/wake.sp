@@ -28,7 +28,7 @@ Xadc vin_p vin_n clk rst_n start pd code valid vdda 0 adc_harness
 .control
 set num_threads=1
 save v(code) v(valid)
-tran 0.5n 12.2u
+tran 0.5n 12.2u 0 5n
 
 meas tran first find v(code) when v(valid)=0.9 fall=1
 meas tran fourth find v(code) when v(valid)=0.9 fall=4

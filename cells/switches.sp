@@ -42,16 +42,16 @@ XMP1 x a vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd
 XMP2 y b x vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends switches_nor2
 
-.subckt switches_delay a y yb vdda vssa lc=4
-* long-channel inverter, about 3 ns into the MOS load at lc=4
+.subckt switches_delay a y yb vdda vssa lc=3 lcp=0.55
+* long-channel inverter, about 2.7 ns each way at the default lengths
 XMN m a vssa vssa sky130_fd_pr__nfet_01v8 L={lc} W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP m a vdda vdda sky130_fd_pr__pfet_01v8 L={lc/2} W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP m a vdda vdda sky130_fd_pr__pfet_01v8 L={lcp} W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MOS load, one of each type so the rising and falling ramps see similar capacitance
 XCN vssa m vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCP vdda m vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * restoring stages
-XI1 m yb vdda vssa switches_inv
-XI2 yb y vdda vssa switches_inv
+XI1 m y vdda vssa switches_inv
+XI2 y yb vdda vssa switches_inv
 .ends switches_delay
 
 .subckt switches_drive ctlb gn gp vdda vssa wn=0.84 wp=1.68
@@ -77,28 +77,18 @@ XIB0 bank bb0 vdda vssa switches_inv
 XIB1 bb0 b0 vdda vssa switches_inv
 
 * delay inputs, first tap for outer turn-off, second tap for every turn-on
+* The selects need no delay, because the control changes a bank's select only while that
+* bank is the CLS bank and its DAC switches are held open by the bank taps.
+* The two later stages are longer so the slow direct edge ends well before any turn-on.
 XDS1 s0 s1 sb1 vdda vssa switches_delay
-XDS2 s1 s1x s1xb vdda vssa switches_delay
-XDS3 s1x s2 sb2 vdda vssa switches_delay
+XDS2 s1 s1x s1xb vdda vssa switches_delay lc=4 lcp=0.75
+XDS3 s1x s2 sb2 vdda vssa switches_delay lc=4 lcp=0.75
 XDL1 l0 l1 lb1 vdda vssa switches_delay
-XDL2 l1 l1x l1xb vdda vssa switches_delay
-XDL3 l1x l2 lb2 vdda vssa switches_delay
+XDL2 l1 l1x l1xb vdda vssa switches_delay lc=4 lcp=0.75
+XDL3 l1x l2 lb2 vdda vssa switches_delay lc=4 lcp=0.75
 XDB1 b0 b1 bb1 vdda vssa switches_delay
-XDB2 b1 b1x b1xb vdda vssa switches_delay
-XDB3 b1x b2 bb2 vdda vssa switches_delay
-XDAP1 sela_p ap1 apb1 vdda vssa switches_delay
-XDAP2 ap1 ap1x ap1xb vdda vssa switches_delay
-XDAP3 ap1x ap2 apb2 vdda vssa switches_delay
-XDAM1 sela_m am1 amb1 vdda vssa switches_delay
-XDAM2 am1 am1x am1xb vdda vssa switches_delay
-XDAM3 am1x am2 amb2 vdda vssa switches_delay
-XDBP1 selb_p bp1 bpb1 vdda vssa switches_delay
-XDBP2 bp1 bp1x bp1xb vdda vssa switches_delay
-XDBP3 bp1x bp2 bpb2 vdda vssa switches_delay
-XDBM1 selb_m bm1 bmb1 vdda vssa switches_delay
-XDBM2 bm1 bm1x bm1xb vdda vssa switches_delay
-XDBM3 bm1x bm2 bmb2 vdda vssa switches_delay
-
+XDB2 b1 b1x b1xb vdda vssa switches_delay lc=4 lcp=0.75
+XDB3 b1x b2 bb2 vdda vssa switches_delay lc=4 lcp=0.75
 * decode inner switches from prompt and second-tap inputs
 XGTIE s0 s2 tieb vdda vssa switches_nand2
 XGAVCM bb0 lb0 bb2 lb2 avcmb vdda vssa switches_nand4
@@ -107,6 +97,12 @@ XGASUM b0 b2 asumb vdda vssa switches_nand2
 XGBVCM b0 lb0 b2 lb2 bvcmb vdda vssa switches_nand4
 XGBOA b0 l0 b2 l2 boab vdda vssa switches_nand4
 XGBSUM bb0 bb2 bsumb vdda vssa switches_nand2
+
+* select complements
+XIAPB sela_p apb0 vdda vssa switches_inv
+XIAMB sela_m amb0 vdda vssa switches_inv
+XIBPB selb_p bpb0 vdda vssa switches_inv
+XIBMB selb_m bmb0 vdda vssa switches_inv
 
 * decode outer switches from first-tap and second-tap inputs
 XGIN s1 s2 inb vdda vssa switches_nand2
@@ -117,28 +113,28 @@ XGARES ares1 ares2 aresb vdda vssa switches_nand2
 XGBRES1 bb1 sb1 bres1 vdda vssa switches_nand2
 XGBRES2 bb2 sb2 bres2 vdda vssa switches_nand2
 XGBRES bres1 bres2 bresb vdda vssa switches_nand2
-XGAP1 b1 sb1 ap1 apx1 vdda vssa switches_nand3
-XGAP2 b2 sb2 ap2 apx2 vdda vssa switches_nand3
+XGAP1 b1 sb1 sela_p apx1 vdda vssa switches_nand3
+XGAP2 b2 sb2 sela_p apx2 vdda vssa switches_nand3
 XGAP apx1 apx2 apon vdda vssa switches_nor2
 XIAP apon apb vdda vssa switches_inv
-XGAM1 b1 sb1 am1 amx1 vdda vssa switches_nand3
-XGAM2 b2 sb2 am2 amx2 vdda vssa switches_nand3
+XGAM1 b1 sb1 sela_m amx1 vdda vssa switches_nand3
+XGAM2 b2 sb2 sela_m amx2 vdda vssa switches_nand3
 XGAM amx1 amx2 amon vdda vssa switches_nor2
 XIAM amon amb vdda vssa switches_inv
-XGAZ1 b1 sb1 apb1 amb1 azx1 vdda vssa switches_nand4
-XGAZ2 b2 sb2 apb2 amb2 azx2 vdda vssa switches_nand4
+XGAZ1 b1 sb1 apb0 amb0 azx1 vdda vssa switches_nand4
+XGAZ2 b2 sb2 apb0 amb0 azx2 vdda vssa switches_nand4
 XGAZ azx1 azx2 azon vdda vssa switches_nor2
 XIAZ azon azb vdda vssa switches_inv
-XGBP1 bb1 sb1 bp1 bpx1 vdda vssa switches_nand3
-XGBP2 bb2 sb2 bp2 bpx2 vdda vssa switches_nand3
+XGBP1 bb1 sb1 selb_p bpx1 vdda vssa switches_nand3
+XGBP2 bb2 sb2 selb_p bpx2 vdda vssa switches_nand3
 XGBP bpx1 bpx2 bpon vdda vssa switches_nor2
 XIBP bpon bpb vdda vssa switches_inv
-XGBM1 bb1 sb1 bm1 bmx1 vdda vssa switches_nand3
-XGBM2 bb2 sb2 bm2 bmx2 vdda vssa switches_nand3
+XGBM1 bb1 sb1 selb_m bmx1 vdda vssa switches_nand3
+XGBM2 bb2 sb2 selb_m bmx2 vdda vssa switches_nand3
 XGBM bmx1 bmx2 bmon vdda vssa switches_nor2
 XIBM bmon bmb vdda vssa switches_inv
-XGBZ1 bb1 sb1 bpb1 bmb1 bzx1 vdda vssa switches_nand4
-XGBZ2 bb2 sb2 bpb2 bmb2 bzx2 vdda vssa switches_nand4
+XGBZ1 bb1 sb1 bpb0 bmb0 bzx1 vdda vssa switches_nand4
+XGBZ2 bb2 sb2 bpb0 bmb0 bzx2 vdda vssa switches_nand4
 XGBZ bzx1 bzx2 bzon vdda vssa switches_nor2
 XIBZ bzon bzb vdda vssa switches_inv
 
@@ -168,83 +164,100 @@ XIIN6 in4 gp_in vdda vssa switches_inv wn=8 wp=16
 
 * drive direct switch with slow off edges
 * The NMOS gate falls and the PMOS gate rises through long-channel current limiters
-* in about 3 ns, so the channel charge drains into the OTA output and not into res.
+* in about 5 ns, so most channel charge drains into the OTA output and not into res.
 XIDIR dirb diron vdda vssa switches_inv
 XMDN1 gn_dir dirb vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMDN2 gn_dir dirb xdn vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * starved pull-down, sets the off ramp of the NMOS gate
-XMDN3 xdn vdda vssa vssa sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDN3 xdn vdda vssa vssa sky130_fd_pr__nfet_01v8 L=6 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDP1 gp_dir diron vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMDP2 gp_dir diron xdp vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * starved pull-up, sets the off ramp of the PMOS gate
-XMDP3 xdp vssa vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDP3 xdp vssa vdda vdda sky130_fd_pr__pfet_01v8 L=0.9 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* input switches, sized for 500 ohm at 1.0 V in ss_cold where the NMOS is nearly off
+* input switches, sized for the 150 ohm spread limit in ss_cold
+* The PMOS half carries the switch near 0.9 to 1.0 V, where the NMOS is nearly off.
 XSINP vinp resp gn_in gp_in vdda vssa switches_tg wn=40 wp=140
 XSINN vinn resn gn_in gp_in vdda vssa switches_tg wn=40 wp=140
 
-* OTA ties, at common mode
-XSTIEP oap sump gn_tie gp_tie vdda vssa switches_tg wn=8 wp=6
-XSTIEN oan sumn gn_tie gp_tie vdda vssa switches_tg wn=8 wp=6
+* OTA ties, at common mode, sized for 2 kohm up to vcm + 0.1 V in ss_cold
+XSTIEP oap sump gn_tie gp_tie vdda vssa switches_tg wn=8 wp=10
+XSTIEN oan sumn gn_tie gp_tie vdda vssa switches_tg wn=8 wp=10
 
 * direct switches and their res-side dummies
 XSDIRP oap resp gn_dir gp_dir vdda vssa switches_tg wn=5 wp=14
 XSDIRN oan resn gn_dir gp_dir vdda vssa switches_tg wn=5 wp=14
-* half-size dummies with both terminals on res, clocked in antiphase
-XMDUMNP resp gp_dir resp vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XMDUMPP resp gn_dir resp vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMDUMNN resn gp_dir resn vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XMDUMPN resn gn_dir resn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* dummies with both terminals on res, clocked in antiphase
+* Sized in the stage, with the OTA driving oa, for zero charge left in the CLS bank at
+* res = vcm -0.39 V per side; the switch-alone test with a resistive oa needed half this size.
+XMDUMNP resp gp_dir resp vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.24 nf=1 ad=0.94 as=0.94 pd=7.06 ps=7.06
+XMDUMPP resp gn_dir resp vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7.4 nf=1 ad=2.15 as=2.15 pd=15.38 ps=15.38
+XMDUMNN resn gp_dir resn vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.24 nf=1 ad=0.94 as=0.94 pd=7.06 ps=7.06
+XMDUMPN resn gn_dir resn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7.4 nf=1 ad=2.15 as=2.15 pd=15.38 ps=15.38
 
 * bank A inner plate, common-mode switches
-XSAVCMP cai_p vcm gn_avcm gp_avcm vdda vssa switches_tg wn=8 wp=6
-XSAOAP cai_p oap gn_aoa gp_aoa vdda vssa switches_tg wn=8 wp=6
-XSASUMP cai_p sump gn_asum gp_asum vdda vssa switches_tg wn=8 wp=6
-XSAVCMN cai_n vcm gn_avcm gp_avcm vdda vssa switches_tg wn=8 wp=6
-XSAOAN cai_n oan gn_aoa gp_aoa vdda vssa switches_tg wn=8 wp=6
-XSASUMN cai_n sumn gn_asum gp_asum vdda vssa switches_tg wn=8 wp=6
+XSAVCMP cai_p vcm gn_avcm gp_avcm vdda vssa switches_tg wn=8 wp=10
+XSAOAP cai_p oap gn_aoa gp_aoa vdda vssa switches_tg wn=8 wp=10
+XSASUMP cai_p sump gn_asum gp_asum vdda vssa switches_tg wn=8 wp=10
+XSAVCMN cai_n vcm gn_avcm gp_avcm vdda vssa switches_tg wn=8 wp=10
+XSAOAN cai_n oan gn_aoa gp_aoa vdda vssa switches_tg wn=8 wp=10
+XSASUMN cai_n sumn gn_asum gp_asum vdda vssa switches_tg wn=8 wp=10
 
-* bank A outer plate, full signal range
+* bank A outer plate, full signal range, 1.3 kohm worst in ss_cold near 0.92 V
 XSARESP cao_p resp gn_ares gp_ares vdda vssa switches_tg wn=5 wp=14
 XSAPP cao_p vrefp gn_ap gp_ap vdda vssa switches_tg wn=5 wp=14
 XSAMP cao_p vrefn gn_am gp_am vdda vssa switches_tg wn=5 wp=14
-XSAZP cao_p vcm gn_az gp_az vdda vssa switches_tg wn=8 wp=6
+XSAZP cao_p vcm gn_az gp_az vdda vssa switches_tg wn=8 wp=10
 XSARESN cao_n resn gn_ares gp_ares vdda vssa switches_tg wn=5 wp=14
 XSAPN cao_n vrefn gn_ap gp_ap vdda vssa switches_tg wn=5 wp=14
 XSAMN cao_n vrefp gn_am gp_am vdda vssa switches_tg wn=5 wp=14
-XSAZN cao_n vcm gn_az gp_az vdda vssa switches_tg wn=8 wp=6
+XSAZN cao_n vcm gn_az gp_az vdda vssa switches_tg wn=8 wp=10
 
 * bank B inner plate
-XSBVCMP cbi_p vcm gn_bvcm gp_bvcm vdda vssa switches_tg wn=8 wp=6
-XSBOAP cbi_p oap gn_boa gp_boa vdda vssa switches_tg wn=8 wp=6
-XSBSUMP cbi_p sump gn_bsum gp_bsum vdda vssa switches_tg wn=8 wp=6
-XSBVCMN cbi_n vcm gn_bvcm gp_bvcm vdda vssa switches_tg wn=8 wp=6
-XSBOAN cbi_n oan gn_boa gp_boa vdda vssa switches_tg wn=8 wp=6
-XSBSUMN cbi_n sumn gn_bsum gp_bsum vdda vssa switches_tg wn=8 wp=6
+XSBVCMP cbi_p vcm gn_bvcm gp_bvcm vdda vssa switches_tg wn=8 wp=10
+XSBOAP cbi_p oap gn_boa gp_boa vdda vssa switches_tg wn=8 wp=10
+XSBSUMP cbi_p sump gn_bsum gp_bsum vdda vssa switches_tg wn=8 wp=10
+XSBVCMN cbi_n vcm gn_bvcm gp_bvcm vdda vssa switches_tg wn=8 wp=10
+XSBOAN cbi_n oan gn_boa gp_boa vdda vssa switches_tg wn=8 wp=10
+XSBSUMN cbi_n sumn gn_bsum gp_bsum vdda vssa switches_tg wn=8 wp=10
 
 * bank B outer plate
 XSBRESP cbo_p resp gn_bres gp_bres vdda vssa switches_tg wn=5 wp=14
 XSBPP cbo_p vrefp gn_bp gp_bp vdda vssa switches_tg wn=5 wp=14
 XSBMP cbo_p vrefn gn_bm gp_bm vdda vssa switches_tg wn=5 wp=14
-XSBZP cbo_p vcm gn_bz gp_bz vdda vssa switches_tg wn=8 wp=6
+XSBZP cbo_p vcm gn_bz gp_bz vdda vssa switches_tg wn=8 wp=10
 XSBRESN cbo_n resn gn_bres gp_bres vdda vssa switches_tg wn=5 wp=14
 XSBPN cbo_n vrefn gn_bp gp_bp vdda vssa switches_tg wn=5 wp=14
 XSBMN cbo_n vrefp gn_bm gp_bm vdda vssa switches_tg wn=5 wp=14
-XSBZN cbo_n vcm gn_bz gp_bz vdda vssa switches_tg wn=8 wp=6
+XSBZN cbo_n vcm gn_bz gp_bz vdda vssa switches_tg wn=8 wp=10
 
 * gate comparator clock
-* A reset request waits while neither the input nor the direct switch drives res.
-XGUND gn_in gn_dir undriven vdda vssa switches_nor2
-XGREQ cclk undriven reqb vdda vssa switches_nor2
+* A reset request waits until res is driven again: by the input switch in the sample cycle
+* and by the direct switch in the estimate. Each term is enabled by its prompt phase, so the
+* reset never starts on a switch that is about to open, and the request is delayed so that
+* it falls after the prompt phases at the sample-to-estimate edge.
+XDCC cclk cclk_d cclk_db vdda vssa switches_delay
+XGDRI s0 gn_in drin vdda vssa switches_nand2
+XGDRD sb0 lb0 gn_dir drdir vdda vssa switches_nand3
+XGDRV drin drdir driven vdda vssa switches_nand2
+XIUND driven undriven vdda vssa switches_inv
+XGREQ cclk_d undriven reqb vdda vssa switches_nor2
 XGCMP reqb pd cmp0 vdda vssa switches_nor2
 XICMP1 cmp0 cmp1 vdda vssa switches_inv wn=0.84 wp=1.68
 XICMP2 cmp1 comp_clk vdda vssa switches_inv wn=2 wp=4
 
 * generate CMFB phases
-XICLK clk clkb vdda vssa switches_inv
+* Refresh only in the first half of a sample or level-shift clock, so that the CMFB never
+* switches during an estimate, when the outputs sit up to 0.4 V from vcm.
+* The clock is delayed past the phase inputs, which change just after its rising edge.
+XDCK clk clk_d clk_db vdda vssa switches_delay
 XIPD pd pdb vdda vssa switches_inv
-XGRIN clkb pdb rin vdda vssa switches_nand2
-XGAIN clk pd ain vdda vssa switches_nor2
+XGSL s0 l0 slb vdda vssa switches_nor2
+XISL slb sl vdda vssa switches_inv
+XGT2 clk_d sl t2b vdda vssa switches_nand2
+XIT2 t2b t2 vdda vssa switches_inv
+XGRIN t2b pdb rin vdda vssa switches_nand2
+XGAIN t2 pd ain vdda vssa switches_nor2
 XGPR rin ad prb vdda vssa switches_nand2
 XGPA ain rd pab vdda vssa switches_nand2
 * feedback delays set the non-overlap gap

@@ -20,7 +20,8 @@ Cvcm vcm vssa 40f
 
 * MIM bottom plates and top-plate straps
 .subckt wires_caparray cai_p cao_p cbi_p cbo_p cai_n cao_n cbi_n cbo_n vssa
-* bottom plate of four 250 fF units: about 500 um2 of met3 over field
+* bottom plate of four 250 fF units: 512 um2 of met3, about 14 fF from area and
+* perimeter, doubled for the straps to the switches
 Ccao_p cao_p vssa 30f
 Ccbo_p cbo_p vssa 30f
 Ccao_n cao_n vssa 30f

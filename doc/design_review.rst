@@ -1,0 +1,144 @@
+Design review findings
+======================
+
+The plan of SOLACE was reviewed before any circuit was designed, and a second set of cases was
+raised later against the plan and the requirement. Each finding below names the failing case, how
+serious it is, the fix that the design carries, and the test or run that covers it. The figures
+quoted come from the runs named in the last column. A finding whose test is not built yet says so.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A single DAC select for the stage changes the hold bank's outer plates in the middle of a
+       level shift, while that bank still sets the residue (vin = +0.45 V, d1 = +1, d2 = 0), so the
+       residue jumps by Vref.
+     - Breaks DC codes, wake and model agreement
+     - Each bank has its own select register (``sela_p``, ``sela_m``, ``selb_p``, ``selb_m`` in
+       ``solace_ctrl``). A decision loads only into the bank that holds the residue it was taken on,
+       on the first falling edge after its strobe, while that bank's DAC switches are open.
+     - ``residue`` bench, second cycle with the selects in the control's timing and vin = +0.45 V
+       among its 17 inputs (``hold_error_mv``); ``convert`` bench.
+   * - R2
+     - Comparators strobed on the edge that ends the estimate leave half of their kickback in the
+       floating level shift, about 5 mV at the residue.
+     - Risks DC codes
+     - Strobe on the falling clock edge in the middle of the estimate, stay latched through the level
+       shift, reset at the start of the next estimate. The first decision strobes at the start of
+       clock 1 and resets at the start of clock 2.
+     - ``residue`` bench with both comparators on the residue nodes (``hold_error_mv``).
+   * - R3
+     - Charge left on the floating residue node by the switch from the OTA output stays in the held
+       copy, a radix error of about 1.2 % for a switch sized for the weak corner.
+     - Breaks DC codes at typical
+     - Small, dummy-compensated direct switch opened on a slow edge, inner plates released first,
+       nothing else switching on the residue node during the level shift.
+     - ``residue`` bench ``hold_error_mv``; the charge per volt of the direct switch is measured in
+       the switch block's own run.
+   * - R4
+     - The radix budget did not add up and used the wrong rule for an RSD stage.
+     - Risks DC codes at typical
+     - Radix error is the sum of four terms, at most 0.003; settling to 0.005 %; OTA gain at least
+       68 dB at every corner.
+     - ``convert`` bench with inputs of -129 and +127 LSB, within 2 LSB of the major transitions.
+   * - R5
+     - At the slow corners, high bias resistance and high MIM capacitance cut gm and stretch the
+       settling time constant to about 9 ns.
+     - Risks DC codes at the slow corners
+     - Settling budgeted at the slow corners with resistance and capacitance high.
+     - ``residue`` and ``loop`` benches at ``ss_cold`` and ``ss_hot``. Measured at typical only so
+       far; the slow corners are still open.
+   * - R6
+     - Under a constant-gm bias the overdrive at 125 C is two to three times that at -40 C, so at
+       ``ss_hot`` the low-side cascode leaves saturation at ±0.4 V and the gain collapses.
+     - Risks DC codes at ``ss_hot``
+     - Swing headroom is taken at ``ss_hot`` around 0.855 V. The OTA gain is printed at 0 and
+       ±0.4 V per side.
+     - ``loop`` bench gain figures. At typical the gain is 75.0 dB at the output common mode and
+       68.9 dB at ±0.4 V. At ``ss_hot`` the OTA alone gives 42.5 dB at ±0.4 V, so this case still
+       fails and stays open.
+   * - R7
+     - The sample network (output tied to input, feedback factor 1) has a higher crossover than the
+       estimate network and less phase margin.
+     - Risks both phase-margin rows
+     - The loop bench covers the sample, estimate and level-shift networks, differential and
+       common mode, with the real tie switch and source, and reports the minimum.
+     - ``loop`` bench. At typical the sample network is the worst, 88.3 degrees at 71 MHz.
+   * - R8
+     - The ±200 mV decision redundancy was spent exactly, and no bench measured trip points or
+       kickback.
+     - Risks SNDR
+     - Budget rebuilt with at least 35 mV left for d1. The comparator bench gives trip error and
+       kickback, and the spread over 30 mismatch samples, held by the project's own rows.
+     - ``comparator`` bench and its three rows.
+   * - R9
+     - With d = 0 shorting the hold bank's outer plates, the OTA input loses its common-mode path
+       and the common-mode loop loses margin.
+     - Risks the CMFB phase margin
+     - d = 0 puts both outer plates on ``vcm``, so the common-mode network is the same for every
+       decision.
+     - ``loop`` bench at d = 0, where the common-mode margin is within 3 degrees of d = ±1.
+   * - R10
+     - At ``ss_cold`` the low-Vt PMOS is nearly off near 1.0 V, and the input switch adds a
+       signal-dependent delay.
+     - Costs margin, risks SNDR at ``ss_cold``
+     - On-resistance taken as the worst over each switch's range at ``ss_cold``, PMOS halves sized
+       at 1.0 V.
+     - Switch block's own on-resistance sweep. The transistor sine near Nyquist at ``ss_cold`` is
+       not built yet.
+   * - R11
+     - The CPU budget counted one configuration only.
+     - Costs margin on the CI time
+     - The budget covers both configurations and all planted faults. The convert deck is the first
+       to shorten.
+     - CI wall time and each bench's CPU time, recorded in the README.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The comparator reset and the end of the level shift come from the same clock edge, but the
+       comparator clock came straight from the control while the phases pass through the phase
+       generator. The reset could kick the residue node before it is driven again and leave charge
+       in the held copy, or disturb the input sample at clock 2.
+     - Risks DC codes
+     - The comparator clock is made inside ``switches``: ``comp_clk = !pd & (cclk | !(input on |
+       direct on))``, from the real gate signals of the input and direct switches. A reset therefore
+       waits until the residue node is driven again.
+     - Switch block's own transient (reset after the direct switch closes); ``residue`` bench
+       ``hold_error_mv``.
+   * - S2
+     - The binding residue row holds on the extracted stage in the mismatch run, but the plan ran
+       mismatch on the schematic only. Layout coupling and device mismatch can add up past the
+       limit with neither run failing.
+     - Risks the residue row
+     - The 30 mismatch samples of the residue bench will run on the extracted ``cls_stage``, with the
+       device mismatch parameters kept in that netlist.
+     - Not built yet. The drawn stage is listed in ``signoff/pending`` with this rule.
+   * - S3
+     - Power-down during a conversion was undefined. A frozen sequencer could resume with discharged
+       banks, swallow the next start and mark a meaningless code as valid.
+     - Risks the wake row
+     - ``pd`` aborts any conversion, clears the sequencer to idle and suppresses ``valid``. The next
+       ``start`` after release begins a fresh conversion.
+     - ``tests/rtl/pd_abort_tb.sv`` (Icarus, run by ``make unit``) raises ``pd`` at each of the 24
+       clocks of a conversion, releases it, starts 1 us later and checks the code and that no stray
+       ``valid`` appears. The full logic bench is not built yet.
