@@ -1,12 +1,7 @@
 # Convert bench figures
 source [file join [file dirname [info script]] measure.tcl]
 
-set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-puts "convert: reading [file join $directory convert.dat]"
-set rows [measure::read_rows [file join $directory convert.dat] 2]
-if {[llength $rows] != 8} {
-    error "convert: expected eight codes, found [llength $rows]"
-}
+set rows [measure::bench_rows convert convert.dat 2 8]
 
 set inputs {}
 set codes {}

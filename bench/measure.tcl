@@ -129,6 +129,19 @@ proc measure::max_abs_from {values reference} {
     return $worst
 }
 
+# Locate a bench data file in the run folder and read it, checking the row count if given
+proc measure::bench_rows {bench file ncolumns {count 0}} {
+    global env
+    set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    set path [file join $directory $file]
+    puts "$bench: reading $path"
+    set rows [measure::read_rows $path $ncolumns]
+    if {$count > 0 && [llength $rows] != $count} {
+        error "$bench: expected $count rows in $file, found [llength $rows]"
+    }
+    return $rows
+}
+
 proc measure::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }

@@ -2,9 +2,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set vref 0.8
-set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-puts "residue: reading [file join $directory residue.dat]"
-set rows [measure::read_rows [file join $directory residue.dat] 5]
+set rows [measure::bench_rows residue residue.dat 5]
 
 # Errors against the ideal first residue and against the ideal second cycle from the measured first
 set first_errors {}

@@ -1,12 +1,7 @@
 # Wake bench figures
 source [file join [file dirname [info script]] measure.tcl]
 
-set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-puts "wake: reading [file join $directory wake.dat]"
-set rows [measure::read_rows [file join $directory wake.dat] 2]
-if {[llength $rows] != 3} {
-    error "wake: expected three codes, found [llength $rows]"
-}
+set rows [measure::bench_rows wake wake.dat 2 3]
 
 # Hold the first code against the last, and show how still the last ones are
 lassign [lindex $rows 0] index first

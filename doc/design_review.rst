@@ -42,8 +42,9 @@ Findings on the plan
      - Breaks DC codes at typical
      - Small, dummy-compensated direct switch opened on a slow edge, inner plates released first,
        nothing else switching on the residue node during the level shift.
-     - ``residue`` bench ``hold_error_mv``; the charge per volt of the direct switch is measured in
-       the switch block's own run.
+     - ``residue`` bench ``hold_error_mv``. With the first dummies, sized on the switch alone, the
+       held copy was off by 7.9 mV at r1 = -0.78 V. With dummies sized in the stage it is within
+       1.24 mV over the 17 inputs at typical.
    * - R4
      - The radix budget did not add up and used the wrong rule for an RSD stage.
      - Risks DC codes at typical
@@ -123,7 +124,9 @@ Cases from the second review
      - The comparator clock is made inside ``switches``: ``comp_clk = !pd & (cclk | !(input on |
        direct on))``, from the real gate signals of the input and direct switches. A reset therefore
        waits until the residue node is driven again.
-     - Switch block's own transient (reset after the direct switch closes); ``residue`` bench
+     - ``switches`` bench and the project's row ``comparator_reset_interlock``, which holds the
+       comparator reset at or after the moment res is driven again at the end of the sample, of a
+       level shift and before the next sample (0.34 ns after it at typical); ``residue`` bench
        ``hold_error_mv``.
    * - S2
      - The binding residue row holds on the extracted stage in the mismatch run, but the plan ran

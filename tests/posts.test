@@ -53,7 +53,7 @@ test convert-garbled {a failed measurement in the file} -body {
 
 test convert-count {seven codes are not eight} -body {
     run_post convert.tcl convert_seven.dat convert.dat
-} -returnCodes error -match glob -result {*eight*}
+} -returnCodes error -match glob -result {*expected 8 rows*}
 
 # Residue
 test residue-known {offset removed, worst error at the top, hold error at the bottom} -body {
