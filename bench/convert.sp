@@ -8,7 +8,7 @@ SOLACE convert bench: eight DC inputs back to back
 
 * LSB of the 1.6 V differential full scale
 .param lsb={1.6/1024}
-.param t_first=1510.5n
+.param t_first=510.5n
 .param t_conv=2000n
 
 * inputs at code centres: two endpoints, two beside the major transitions, four spread
@@ -35,10 +35,10 @@ Vinn vin_n 0 pwl(0 {0.5*vdd-0.5*n0*lsb}
 + {t_first+5.5*t_conv} {0.5*vdd-0.5*n5*lsb} {t_first+5.5*t_conv+10n} {0.5*vdd-0.5*n6*lsb}
 + {t_first+6.5*t_conv} {0.5*vdd-0.5*n6*lsb} {t_first+6.5*t_conv+10n} {0.5*vdd-0.5*n7*lsb})
 
-* 12 MHz clock, reset, start held high from 1.45 us, never powered down
+* 12 MHz clock, reset, start held high from 0.45 us, never powered down
 Vclk clk 0 pulse(0 {vdd} 10n 1n 1n 40.667n 83.333n)
 Vrst rst_n 0 pwl(0 0 50n 0 51n {vdd})
-Vstart start 0 pwl(0 0 1450n 0 1451n {vdd})
+Vstart start 0 pwl(0 0 450n 0 451n {vdd})
 Vpd pd 0 0
 
 Xadc vin_p vin_n clk rst_n start pd code valid vdda 0 adc_harness
@@ -46,7 +46,7 @@ Xadc vin_p vin_n clk rst_n start pd code valid vdda 0 adc_harness
 .control
 set num_threads=1
 save v(code) v(valid) i(Vdd)
-tran 0.5n 17.7u 0 5n
+tran 0.5n 16.7u 0 5n
 
 * read each code while valid falls
 meas tran code1 find v(code) when v(valid)=0.9 fall=1
@@ -67,7 +67,7 @@ echo "$&n6 $&code7" >> convert.dat
 echo "$&n7 $&code8" >> convert.dat
 
 * average analog current over the eight conversions
-meas tran supply avg i(Vdd) from=1510n to=17510n
+meas tran supply avg i(Vdd) from=510.5n to=16510.5n
 let active = -supply*1e3
 echo "active_ma = $&active"
 .endc

@@ -3,7 +3,7 @@
 
 set period 83.333e-9
 set first_edge 10.5e-9
-set warmup_clocks 18
+set warmup_clocks 10
 set clocks_per_point 6
 set logic_delay 1e-9
 set edge 0.2e-9

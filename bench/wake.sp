@@ -14,11 +14,11 @@ Vdd vdda 0 {vdd}
 Vinp vin_p 0 {0.5*vdd+0.5*vin}
 Vinn vin_n 0 {0.5*vdd-0.5*vin}
 
-* released from power-down at 1 us, start 1 us later, then back to back
+* released from power-down at 0.5 us, start 1 us later, then back to back
 Vclk clk 0 pulse(0 {vdd} 10n 1n 1n 40.667n 83.333n)
 Vrst rst_n 0 pwl(0 0 50n 0 51n {vdd})
-Vpd pd 0 pwl(0 {vdd} 1000n {vdd} 1001n 0)
-Vstart start 0 pwl(0 0 2000n 0 2001n {vdd})
+Vpd pd 0 pwl(0 {vdd} 500n {vdd} 501n 0)
+Vstart start 0 pwl(0 0 1500n 0 1501n {vdd})
 
 Xadc vin_p vin_n clk rst_n start pd code valid vdda 0 adc_harness
 
@@ -28,13 +28,13 @@ Xadc vin_p vin_n clk rst_n start pd code valid vdda 0 adc_harness
 .control
 set num_threads=1
 save v(code) v(valid)
-tran 0.5n 12.2u 0 5n
+tran 0.5n 7.7u 0 5n
 
 meas tran first find v(code) when v(valid)=0.9 fall=1
-meas tran fourth find v(code) when v(valid)=0.9 fall=4
-meas tran settled find v(code) when v(valid)=0.9 fall=5
+meas tran second find v(code) when v(valid)=0.9 fall=2
+meas tran settled find v(code) when v(valid)=0.9 fall=3
 echo "1 $&first" > wake.dat
-echo "4 $&fourth" >> wake.dat
-echo "5 $&settled" >> wake.dat
+echo "2 $&second" >> wake.dat
+echo "3 $&settled" >> wake.dat
 .endc
 .end
