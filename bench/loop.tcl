@@ -24,19 +24,26 @@ foreach line [split [read $handle] "\n"] {
 close $handle
 set phase_names {sample estimate level_shift}
 
-# Check every field before taking minima
+# Check every row, then take the smallest margin of each loop over the networks
 set dm_margins {}
 set cm_margins {}
+set missing {}
 foreach row $networks {
-    if {[llength $row] != 5} { error "loop: malformed network row: $row" }
-    foreach field $row {
-        if {![string is double -strict $field]} { error "loop: not a number in row: $row" }
+    set phase [lindex $row 0]
+    set decision [lindex $row 1]
+    if {![string is integer -strict $phase] || ![string is integer -strict $decision]} {
+        error "loop: malformed network row: $row"
     }
-    lassign $row phase decision dm cm ugf
-    puts [format "loop: %s d=%+d  DM %.1f deg at %.1f MHz  CM %.1f deg" \
-              [lindex $phase_names $phase] $decision $dm [expr {$ugf / 1e6}] $cm]
-    lappend dm_margins $dm
-    lappend cm_margins $cm
+    set name "[lindex $phase_names $phase] d=$decision"
+    lassign [lrange $row 2 end] dm cm ugf
+    if {[llength $row] == 5 && [string is double -strict $dm] && [string is double -strict $cm]} {
+        puts [format "loop: %s  DM %.1f deg at %.1f MHz  CM %.1f deg" $name $dm [expr {$ugf / 1e6}] $cm]
+        lappend dm_margins $dm
+        lappend cm_margins $cm
+    } else {
+        puts "loop: $name has no crossover in one of its loops, so its margins are not measured: $row"
+        lappend missing $name
+    }
 }
 if {[llength $networks] != 9} {
     error "loop: expected nine networks, found [llength $networks]"
@@ -45,8 +52,13 @@ if {[llength $gains] != 3} {
     error "loop: expected three gain rows, found [llength $gains]"
 }
 
-measure::figure ota_pm_deg [tcl::mathfunc::min {*}$dm_margins]
-measure::figure cmfb_pm_deg [tcl::mathfunc::min {*}$cm_margins]
+# A margin is printed only when every network gave one
+if {[llength $missing] == 0} {
+    measure::figure ota_pm_deg [tcl::mathfunc::min {*}$dm_margins]
+    measure::figure cmfb_pm_deg [tcl::mathfunc::min {*}$cm_margins]
+} else {
+    puts "loop: phase margins not printed, [llength $missing] networks lack a crossover"
+}
 foreach row $gains name {ota_gain_db ota_gain_pos_db ota_gain_neg_db} {
     lassign $row swing gain
     if {![string is double -strict $gain]} { error "loop: not a number in gain row: $row" }

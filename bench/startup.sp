@@ -7,7 +7,7 @@ Vpd pd 0 pwl(0 {vdd} 1000n {vdd} 1001n 0)
 Xbias pd vbn vbnc vbp vbpc vbcm vcm vdda 0 bias
 Xota load_inp load_inn load_outp load_outn load_cmc vbn vbnc vbp vbpc vdda 0 ota
 Xcmfb load_outp load_outn load_cmc vcm vbcm ph_a ph_r vdda 0 cmfb
-Xwires vbn vbnc vbp vbpc vbcm vcm load_vthp load_vthn load_clk load_hi load_lo 0 wires_top
+Xwires vbn vbnc vbp vbpc vbcm vcm 0 0 0 0 0 0 wires_top
 Vload_in load_inp load_inn 0
 Rload_in load_inn vcm 10k
 
@@ -17,7 +17,7 @@ Vpd_ramp pd_ramp 0 0
 Xbias_ramp pd_ramp rvbn rvbnc rvbp rvbpc rvbcm rvcm vdda_ramp 0 bias
 Xota_ramp ramp_inp ramp_inn ramp_outp ramp_outn ramp_cmc rvbn rvbnc rvbp rvbpc vdda_ramp 0 ota
 Xcmfb_ramp ramp_outp ramp_outn ramp_cmc rvcm rvbcm ph_a ph_r vdda_ramp 0 cmfb
-Xwires_ramp rvbn rvbnc rvbp rvbpc rvbcm rvcm ramp_vthp ramp_vthn ramp_clk ramp_hi ramp_lo 0 wires_top
+Xwires_ramp rvbn rvbnc rvbp rvbpc rvbcm rvcm 0 0 0 0 0 0 wires_top
 Vramp_in ramp_inp ramp_inn 0
 Rramp_in ramp_inn rvcm 10k
 

@@ -78,6 +78,10 @@ test loop-known {the smallest margins, whichever row holds them} -body {
     run_post loop.tcl loop_known.dat loop.dat
 } -result {ota_pm_deg 58.5 cmfb_pm_deg 47 ota_gain_db 72 ota_gain_pos_db 69.5 ota_gain_neg_db 68.1}
 
+test loop-no-crossover {a network without a common-mode crossover leaves both margins unprinted} -body {
+    run_post loop.tcl loop_no_crossover.dat loop.dat
+} -result {ota_gain_db 72 ota_gain_pos_db 69.5 ota_gain_neg_db 68.1}
+
 test loop-short {a missing network fails} -body {
     run_post loop.tcl loop_short.dat loop.dat
 } -returnCodes error -match glob -result {*nine networks*}
