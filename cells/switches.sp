@@ -84,8 +84,10 @@ XDS1 s0 s1 sb1 vdda vssa switches_delay
 XDS2 s1 s1x s1xb vdda vssa switches_delay lc=4 lcp=0.75
 XDS3 s1x s2 sb2 vdda vssa switches_delay lc=4 lcp=0.75
 XDL1 l0 l1 lb1 vdda vssa switches_delay
-XDL2 l1 l1x l1xb vdda vssa switches_delay lc=4 lcp=0.75
-XDL3 l1x l2 lb2 vdda vssa switches_delay lc=4 lcp=0.75
+* The level-shift taps are longer still, because the direct switch's slow edge, loaded by
+* its dummies, must end before the CLS inner plate meets the OTA output.
+XDL2 l1 l1x l1xb vdda vssa switches_delay lc=6 lcp=1.1
+XDL3 l1x l2 lb2 vdda vssa switches_delay lc=6 lcp=1.1
 XDB1 b0 b1 bb1 vdda vssa switches_delay
 XDB2 b1 b1x b1xb vdda vssa switches_delay lc=4 lcp=0.75
 XDB3 b1x b2 bb2 vdda vssa switches_delay lc=4 lcp=0.75
@@ -240,7 +242,9 @@ XDCC cclk cclk_d cclk_db vdda vssa switches_delay
 XGDRI s0 gn_in drin vdda vssa switches_nand2
 XGDRD sb0 lb0 gn_dir drdir vdda vssa switches_nand3
 XGDRV drin drdir driven vdda vssa switches_nand2
-XIUND driven undriven vdda vssa switches_inv
+* Count res as driven only once the switch gate has been past mid-rail for a delay cell.
+XDDRV driven driven_d driven_db vdda vssa switches_delay
+XGUND driven driven_d undriven vdda vssa switches_nand2
 XGREQ cclk_d undriven reqb vdda vssa switches_nor2
 XGCMP reqb pd cmp0 vdda vssa switches_nor2
 XICMP1 cmp0 cmp1 vdda vssa switches_inv wn=0.84 wp=1.68
