@@ -3,8 +3,9 @@ Design review findings
 
 The plan of SOLACE was reviewed before any circuit was designed, and a second set of cases was
 raised later against the plan and the requirement. Each finding below names the failing case, how
-serious it is, the fix that the design carries, and the test or run that covers it. The figures
-quoted come from the runs named in the last column. A finding whose test is not built yet says so.
+serious it is, the fix that the design carries, and the test or run that covers it. Unless a line
+says otherwise, the figures quoted come from the sign-off run whose results table is in the README.
+A finding whose test is not built yet says so.
 
 Findings on the plan
 --------------------
@@ -43,8 +44,9 @@ Findings on the plan
      - Small, dummy-compensated direct switch opened on a slow edge, inner plates released first,
        nothing else switching on the residue node during the level shift.
      - ``residue`` bench ``hold_error_mv``. With the first dummies, sized on the switch alone, the
-       held copy was off by 7.9 mV at r1 = -0.78 V. With dummies sized in the stage it is within
-       1.24 mV over the 17 inputs at typical.
+       held copy was off by 7.9 mV at r1 = -0.78 V (``signoff sim`` of the residue bench at tt).
+       With dummies sized in the stage it is within 1.23 mV over the 17 inputs at typical and
+       4.67 mV at ``ss_hot``.
    * - R4
      - The radix budget did not add up and used the wrong rule for an RSD stage.
      - Risks DC codes at typical
@@ -56,8 +58,9 @@ Findings on the plan
        settling time constant to about 9 ns.
      - Risks DC codes at the slow corners
      - Settling budgeted at the slow corners with resistance and capacitance high.
-     - ``residue`` and ``loop`` benches at ``ss_cold`` and ``ss_hot``. Measured at typical only so
-       far; the slow corners are still open.
+     - ``residue`` and ``loop`` benches at ``ss_cold`` and ``ss_hot``. The first residue stays
+       within 0.36 mV at every corner, but the held copy is off by up to 4.67 mV at ``ss_hot``, and
+       the slow corners are not closed yet.
    * - R6
      - Under a constant-gm bias the overdrive at 125 C is two to three times that at -40 C, so at
        ``ss_hot`` the low-side cascode leaves saturation at ±0.4 V and the gain collapses.
@@ -65,8 +68,9 @@ Findings on the plan
      - Swing headroom is taken at ``ss_hot`` around 0.855 V. The OTA gain is printed at 0 and
        ±0.4 V per side.
      - ``loop`` bench gain figures. At typical the gain is 75.0 dB at the output common mode and
-       68.9 dB at ±0.4 V. At ``ss_hot`` the OTA alone gives 42.5 dB at ±0.4 V, so this case still
-       fails and stays open.
+       68.9 dB at ±0.4 V. At ``ss_hot`` it falls to 46.9 dB at ±0.4 V (55.3 dB at ``ff_hot``), and
+       the common-mode loop of the level-shift network loses its crossover, so this case still
+       fails and both phase-margin rows stand in ``signoff/pending``.
    * - R7
      - The sample network (output tied to input, feedback factor 1) has a higher crossover than the
        estimate network and less phase margin.
@@ -126,7 +130,9 @@ Cases from the second review
        waits until the residue node is driven again.
      - ``switches`` bench and the project's row ``comparator_reset_interlock``, which holds the
        comparator reset at or after the moment res is driven again at the end of the sample, of a
-       level shift and before the next sample (0.34 ns after it at typical); ``residue`` bench
+       level shift and before the next sample. The first full sign-off run found the reset 0.03 to
+       0.13 ns early at every corner, so the interlock now waits one delay cell more (2.7 ns after
+       the drive at typical in ``signoff sim`` of the switches bench); ``residue`` bench
        ``hold_error_mv``.
    * - S2
      - The binding residue row holds on the extracted stage in the mismatch run, but the plan ran

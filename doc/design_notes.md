@@ -40,6 +40,12 @@ Each entry is a failure met while the first converter was built, with its cause 
 
 **Turn-on only 2 ns after the slow direct edge.** The three delay stages were equal. The last two were lengthened.
 
+**CLS inner plate meeting the OTA output before the direct switch was off.** The larger dummies load the direct switch's slow gate drivers, and in the first full sign-off run the CLS bank's inner plate met the OTA output 1.9 ns after the direct switch was fully off at typical and 0.9 ns before it at ff_hot. The two turn-on taps of the level-shift path were lengthened (L = 6 um), and the switches testbench now gives at least 2.03 ns (ff_hot) to 3.4 ns (ss corners).
+
+**Comparator reset with no margin.** The reset interlock let the comparator clock fall as the direct or input switch gate crossed mid-rail, so in the first full sign-off run the reset came 0.03 to 0.13 ns before the gate reached mid-rail at every corner. Res now counts as driven only after the gate has been past mid-rail for one delay cell, and the reset comes 2.7 ns (typical) to 4.6 ns (ss_hot) after it.
+
+**Power-down current of 17.9 uA at ff_hot.** A leakage run of the blocks alone at ff, 1.89 V, 125 C in power-down gave 14.5 uA for the switch network, 0.4 uA for the OTA, CMFB and bias together and 2 nA for a comparator. The switch network's logic, delay cells and drivers use minimum-length devices, which leak strongly at the hot fast corner, as the comparator's PMOS did. This is open and listed as pending.
+
 **Comparator clock glitch at the end of the sample.** With the reset gated by "input or direct switch on", the comparator clock fell at the sample-to-estimate edge while the input switch was still on, rose again when it opened, and fell once more when the direct switch closed. The spurious strobe came while res floated and near the instant that the sample is taken. Each term is now enabled by its own prompt phase (input switch with samp, direct switch with the estimate), and the reset request is delayed past the phase inputs, so the reset at clock 2 waits for the direct switch.
 
 **CMFB refresh in the middle of the estimate.** With ph_r and ph_a following the clock, the refresh capacitors, charged to vcm - vbcm, were connected to outputs up to 0.4 V from vcm halfway through the estimate, which compressed the differential output by 4.5 % and left 40 ns to settle again. Refresh now happens only in the first half of a sample or level-shift clock, when the outputs sit near vcm, and the clock used for it is delayed past the phase inputs to avoid a refresh pulse at the start of an estimate.
@@ -51,5 +57,9 @@ Each entry is a failure met while the first converter was built, with its cause 
 ## Testbenches
 
 **Loop bench operating point.** 1 Tohm resistors that gave the floating summing nodes and cmc their DC level were of the same order as the simulator's shunt conductance, which divided the servo voltage and left the OTA outputs at 0.14 V. The resistors are 1 Gohm, still open at every frequency that is plotted.
+
+**Startup testbench operating point with KLU.** The unused load nodes of the wire-load subcircuit were left floating with only capacitors on them. The sparse solver tolerated this, but KLU reported a singular matrix and the operating point failed at every corner. Those nodes are now tied to ground.
+
+**Loop testbench with no crossover.** At ss_hot the common-mode loop of the level-shift network has no unity-gain crossover, the measurement found nothing and the whole run was voided, gains included. The post script now names such networks, prints no margin for that corner (so both rows show as not measured) and still prints the gains.
 
 **Open-loop gain read 15 dB low.** The DC feedback path of the gain test was a 1 Mohm resistor into 1 F, which loaded the OTA output with 1 Mohm at 1 Hz. It is now a 1 GH inductor.
