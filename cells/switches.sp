@@ -1,15 +1,17 @@
 * Stage switch network
 .subckt switches_inv a y vdda vssa wn=0.42 wp=0.84
 XMN y a vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP y a vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* PMOS of every logic gate at L = 0.25, because at L = 0.15 the logic leaked 14.5 uA in
+* power-down at ff, 1.89 V, 125 C
+XMP y a vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends switches_inv
 
 .subckt switches_nand2 a b y vdda vssa
 * stack of two, doubled width
 XMN1 y a x vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN2 x b vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP1 y a vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP2 y b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP1 y a vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP2 y b vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends switches_nand2
 
 .subckt switches_nand3 a b c y vdda vssa
@@ -17,9 +19,9 @@ XMP2 y b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd
 XMN1 y a x1 vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMN2 x1 b x2 vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMN3 x2 c vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMP1 y a vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP2 y b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP3 y c vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP1 y a vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP2 y b vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP3 y c vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends switches_nand3
 
 .subckt switches_nand4 a b c d y vdda vssa
@@ -28,18 +30,18 @@ XMN1 y a x1 vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3
 XMN2 x1 b x2 vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMN3 x2 c x3 vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMN4 x3 d vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMP1 y a vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP2 y b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP3 y c vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP4 y d vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP1 y a vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP2 y b vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP3 y c vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP4 y d vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends switches_nand4
 
 .subckt switches_nor2 a b y vdda vssa
 * series pull-up, widened for the stack and the hole mobility
 XMN1 y a vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN2 y b vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP1 x a vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMP2 y b x vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMP1 x a vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMP2 y b x vdda sky130_fd_pr__pfet_01v8 L=0.25 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends switches_nor2
 
 .subckt switches_delay a y yb vdda vssa lc=3 lcp=0.55
@@ -168,12 +170,12 @@ XIIN6 in4 gp_in vdda vssa switches_inv wn=8 wp=16
 * The NMOS gate falls and the PMOS gate rises through long-channel current limiters
 * in about 5 ns, so most channel charge drains into the OTA output and not into res.
 XIDIR dirb diron vdda vssa switches_inv
-XMDN1 gn_dir dirb vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMDN1 gn_dir dirb vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMDN2 gn_dir dirb xdn vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * starved pull-down, sets the off ramp of the NMOS gate
 XMDN3 xdn vdda vssa vssa sky130_fd_pr__nfet_01v8 L=6 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDP1 gp_dir diron vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMDP2 gp_dir diron xdp vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMDP2 gp_dir diron xdp vdda sky130_fd_pr__pfet_01v8 L=0.25 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * starved pull-up, sets the off ramp of the PMOS gate
 XMDP3 xdp vssa vdda vdda sky130_fd_pr__pfet_01v8 L=0.9 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
