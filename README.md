@@ -29,7 +29,7 @@ Every figure below is from transistor-level simulation of the schematics (with j
 | Bias start-up to 1 % | at most 1000 ns | 602 ns | ss_hot | met |
 | Code 1 us after power-down release | at most 2 LSB | 0 LSB | all corners | met |
 | Active analog current | at most 1.5 mA | 0.302 mA | tt | met |
-| Analog power-down current | at most 5 uA | 17.9 uA | ff_hot | open: missed |
+| Analog power-down current | at most 5 uA | 2.53 uA | ff_hot | met |
 | SNDR near Nyquist, DNL, model agreement | see `signoff/pending` | | | open: model not built |
 | Comparator trip error (own row) | at most 10 mV | 4.50 mV | ss_cold | met |
 | Comparator trip spread, 3 sigma of 30 samples (own row) | at most 40 mV | 24.6 mV | tt | met |
@@ -37,7 +37,7 @@ Every figure below is from transistor-level simulation of the schematics (with j
 | Switch non-overlap (own row) | at least 2 ns | 2.03 ns | ff_hot | met |
 | Comparator reset after res is driven (own row) | at least 0 ns | 2.67 ns | tt | met |
 
-The phase margins at ss_hot are missing because the common-mode loop of the level-shift network has no unity-gain crossover there, where the OTA gain at ±0.4 V per side falls to 46.9 dB. The power-down current at ff_hot is mostly leakage of the switch network's minimum-length logic (14.5 uA of it). Both stay open in `signoff/pending` together with the parts that are not built yet.
+The phase margins at ss_hot are missing because the common-mode loop of the level-shift network has no unity-gain crossover there, where the OTA gain at ±0.4 V per side falls to 46.9 dB. They stay open in `signoff/pending` together with the parts that are not built yet.
 
 At typical the eight codes are exactly the ideal ones (input in LSB plus 512): 13, 141, 383, 472, 565, 639, 813 and 1011.
 

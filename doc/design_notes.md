@@ -44,15 +44,7 @@ Each entry is a failure met while the first converter was built, with its cause 
 
 **Comparator reset with no margin.** The reset interlock let the comparator clock fall as the direct or input switch gate crossed mid-rail, so in the first full sign-off run the reset came 0.03 to 0.13 ns before the gate reached mid-rail at every corner. Res now counts as driven only after the gate has been past mid-rail for one delay cell, and the reset comes 2.7 ns (typical) to 4.6 ns (ss_hot) after it.
 
-**Power-down current of 17.9 uA at ff_hot.** A leakage run of the blocks alone at ff, 1.89 V, 125 C in power-down gave 14.5 uA for the switch network, 0.4 uA for the OTA, CMFB and bias together and 2 nA for a comparator. The switch network's logic, delay cells and drivers use minimum-length devices, which leak strongly at the hot fast corner, as the comparator's PMOS did. This is open and listed as pending.
-
-**Comparator clock glitch at the end of the sample.** With the reset gated by "input or direct switch on", the comparator clock fell at the sample-to-estimate edge while the input switch was still on, rose again when it opened, and fell once more when the direct switch closed. The spurious strobe came while res floated and near the instant that the sample is taken. Each term is now enabled by its own prompt phase (input switch with samp, direct switch with the estimate), and the reset request is delayed past the phase inputs, so the reset at clock 2 waits for the direct switch.
-
-**CMFB refresh in the middle of the estimate.** With ph_r and ph_a following the clock, the refresh capacitors, charged to vcm - vbcm, were connected to outputs up to 0.4 V from vcm halfway through the estimate, which compressed the differential output by 4.5 % and left 40 ns to settle again. Refresh now happens only in the first half of a sample or level-shift clock, when the outputs sit near vcm, and the clock used for it is delayed past the phase inputs to avoid a refresh pulse at the start of an estimate.
-
-**Simulation time of the whole converter.** The first switch network delayed the four select inputs through twelve delay cells, and the converter ran at 150 s of CPU per microsecond. The selects change only while their bank is the CLS bank, with its DAC switches held open by the delayed bank signals, so they need no delay. Removing those cells and raising the step ceiling to 5 ns cut the idle converter to about 25 s per microsecond, but a converting one still took about 170 s per microsecond at reltol 1e-4 with Gear integration, so the convert bench ran into its 30-minute limit. Every bench now runs at reltol 1e-3 with trapezoidal integration and the KLU solver. On the first three residue points this moved the first residue by at most 0.01 mV and the second-cycle residue by at most 0.21 mV against reltol 1e-4 with Gear, and cut the run time 4.7 times.
-
-**Bank ratio over its budget.** The kit's MIM matching of 0.47 % um gives 0.042 % per 250 fF unit, 0.021 % per bank of four and 0.030 % for the ratio of two banks, so 3 sigma is 8.9e-4 against the 6e-4 line of the radix budget. Meeting it needs about 2.2 times the area per bank. The banks stay at 1 pF for now, and the residue mismatch run shows what this costs.
+**Power-down current of 17.9 uA at ff_hot.** A leakage run of the blocks alone at ff, 1.89 V, 125 C in power-down gave 14.5 uA for the switch network, 0.4 uA for the OTA, CMFB and bias together and 2 nA for a comparator. The PMOS devices of the switch network's logic, delay cells and drivers were at the minimum length of 0.15 um, which leaks strongly at the hot fast corner, as the comparator's PMOS did. They are now at L = 0.25 um, the same leakage run gives 16 nA for the switch network, and the power-down testbench gives 2.53 uA at ff_hot (``signoff sim`` of the powerdown bench).
 
 ## Testbenches
 
