@@ -14,32 +14,32 @@ Every analog block is hand-written SPICE on the PDK's devices under `cells/`, an
 
 ## Results
 
-Every figure below is from transistor-level simulation of the schematics (with junction areas and estimated wire loads, no layout yet), taken from the clean-clone `.ci/run` of commit e62128b on 2026-12-20. The worst value over the four corners (tt, ss_cold, ss_hot, ff_hot) is given, or the only corner where the row applies.
+Every figure below is from transistor-level simulation of the schematics (with junction areas and estimated wire loads, no layout yet), taken from the clean-clone `.ci/run` of commit 9cf7abc on 2026-12-20. That run's verdict was FAIL for one reason only: its pending list still held the power-down row, which the next commit removed because the row is now met. The worst value over the four corners (tt, ss_cold, ss_hot, ff_hot) is given, or the only corner where the row applies.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| First-cycle residue error, offset removed | at most 0.78 mV | 0.353 mV | ss_cold | met |
-| First-cycle residue error, 30 mismatch samples | at most 0.78 mV | 0.199 mV | tt | met |
+| First-cycle residue error, offset removed | at most 0.78 mV | 0.371 mV | ss_cold | met |
+| First-cycle residue error, 30 mismatch samples | at most 0.78 mV | 0.211 mV | tt sample 12 | met |
 | Eight DC codes against the endpoint line, typical | at most 1 LSB | 0 LSB | tt | met |
 | Eight DC codes against the endpoint line, every corner | at most 2 LSB | 0.74 LSB | ss_hot | met |
-| Offset, untrimmed | reported | 0 LSB | all corners | reported |
-| Gain error, untrimmed | reported | -0.20 % | ss_hot | reported |
+| Offset, untrimmed | reported | 0 LSB | tt | reported |
+| Gain error, untrimmed | reported | 0 % | tt | reported |
 | OTA phase margin | at least 60 deg | 85.2 deg | ff_hot | open: not measured at ss_hot |
 | CMFB phase margin | at least 45 deg | 136.7 deg | tt | open: not measured at ss_hot |
 | Bias start-up to 1 % | at most 1000 ns | 602 ns | ss_hot | met |
-| Code 1 us after power-down release | at most 2 LSB | 0 LSB | all corners | met |
-| Active analog current | at most 1.5 mA | 0.302 mA | tt | met |
+| Code 1 us after power-down release | at most 2 LSB | 0 LSB | tt | met |
+| Active analog current | at most 1.5 mA | 0.301 mA | tt | met |
 | Analog power-down current | at most 5 uA | 2.53 uA | ff_hot | met |
 | SNDR near Nyquist, DNL, model agreement | see `signoff/pending` | | | open: model not built |
-| Comparator trip error (own row) | at most 10 mV | 4.50 mV | ss_cold | met |
-| Comparator trip spread, 3 sigma of 30 samples (own row) | at most 40 mV | 24.6 mV | tt | met |
+| Comparator trip error (own row) | at most 10 mV | 4.5 mV | ss_cold | met |
+| Comparator trip spread, 3 sigma of 30 samples (own row) | at most 40 mV | 24.6 mV | tt, 3sigma of 30 samples | met |
 | Comparator kickback (own row) | at most 15 mV | 5.49 mV | ff_hot | met |
-| Switch non-overlap (own row) | at least 2 ns | 2.03 ns | ff_hot | met |
-| Comparator reset after res is driven (own row) | at least 0 ns | 2.67 ns | tt | met |
+| Switch non-overlap (own row) | at least 2 ns | 2.07 ns | ff_hot | met |
+| Comparator reset after res is driven (own row) | at least 0 ns | 3.59 ns | tt | met |
 
 The phase margins at ss_hot are missing because the common-mode loop of the level-shift network has no unity-gain crossover there, where the OTA gain at ±0.4 V per side falls to 46.9 dB. They stay open in `signoff/pending` together with the parts that are not built yet.
 
-At typical the eight codes are exactly the ideal ones (input in LSB plus 512): 13, 141, 383, 472, 565, 639, 813 and 1011.
+At typical the eight codes are 13, 141, 383, 472, 565, 639, 813 and 1011 (ideal: the input in LSB plus 512, that is 13, 141, 383, 472, 565, 639, 813 and 1011).
 
 The whole converter runs in one ngspice deck (`bench/convert.sp`): every analog block as transistors, the control in d_cosim, and board-side sources with their impedances.
 
@@ -78,13 +78,13 @@ These are the run times of one run of each bench at typical, measured in the sam
 
 | Bench | Budget | Measured |
 |---|---|---|
-| residue | 1.5 min | 5.0 min |
-| loop | 30 s | 49 s |
-| comparator | 15 s | 6 s |
-| startup | 20 s | 29 s |
-| convert | 5 min | 24.3 min |
-| wake | 4 min | 10.4 min |
-| powerdown (ff_hot only) | 1 min | 6.7 min |
-| switches | none | 19 s |
+| residue | 1.5 min | 5.9 min |
+| loop | 30 s | 54 s |
+| comparator | 15 s | 9 s |
+| startup | 20 s | 30 s |
+| convert | 5 min | 25.8 min |
+| wake | 4 min | 10.6 min |
+| powerdown (ff_hot only) | 1 min | 7.7 min |
+| switches | none | 20 s |
 
-The whole CI run took 44 minutes on eight cores, above the 30-minute aim. The converter simulates at about 100 s of CPU for each microsecond of conversion, and the convert bench is the longest pole. Every bench runs at reltol 1e-3 with trapezoidal integration and the KLU solver. Against reltol 1e-4 with Gear integration, this moved the first residue by at most 0.01 mV on the first three residue inputs.
+The whole CI run took 50 minutes on eight cores, above the 30-minute aim. The converter simulates at about 100 s of CPU for each microsecond of conversion, and the convert bench is the longest pole. Every bench runs at reltol 1e-3 with trapezoidal integration and the KLU solver. Against reltol 1e-4 with Gear integration, this moved the first residue by at most 0.01 mV on the first three residue inputs.
