@@ -39,7 +39,7 @@ Every figure below is from transistor-level simulation of the schematics (with j
 
 The phase margins at ss_hot are missing because the common-mode loop of the level-shift network has no unity-gain crossover there, where the OTA gain at ±0.4 V per side falls to 46.9 dB. They stay open in `signoff/pending` together with the parts that are not built yet.
 
-At typical the eight codes are 13, 141, 383, 472, 565, 639, 813 and 1011 (ideal: the input in LSB plus 512, that is 13, 141, 383, 472, 565, 639, 813 and 1011).
+At typical the eight codes are exactly the ideal ones (input in LSB plus 512): 13, 141, 383, 472, 565, 639, 813 and 1011.
 
 The whole converter runs in one ngspice deck (`bench/convert.sp`): every analog block as transistors, the control in d_cosim, and board-side sources with their impedances.
 
