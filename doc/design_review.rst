@@ -131,8 +131,8 @@ Cases from the second review
      - ``switches`` bench and the project's row ``comparator_reset_interlock``, which holds the
        comparator reset at or after the moment res is driven again at the end of the sample, of a
        level shift and before the next sample. The first full sign-off run found the reset 0.03 to
-       0.13 ns early at every corner, so the interlock now waits one delay cell more (2.7 ns after
-       the drive at typical in ``signoff sim`` of the switches bench); ``residue`` bench
+       0.13 ns early at every corner, so the interlock now waits one delay cell more (3.59 ns after
+       the drive at typical in the run of the README); ``residue`` bench
        ``hold_error_mv``.
    * - S2
      - The binding residue row holds on the extracted stage in the mismatch run, but the plan ran

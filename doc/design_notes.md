@@ -40,9 +40,9 @@ Each entry is a failure met while the first converter was built, with its cause 
 
 **Turn-on only 2 ns after the slow direct edge.** The three delay stages were equal. The last two were lengthened.
 
-**CLS inner plate meeting the OTA output before the direct switch was off.** The larger dummies load the direct switch's slow gate drivers, and in the first full sign-off run the CLS bank's inner plate met the OTA output 1.9 ns after the direct switch was fully off at typical and 0.9 ns before it at ff_hot. The two turn-on taps of the level-shift path were lengthened (L = 6 um), and the switches testbench now gives at least 2.03 ns (ff_hot) to 3.4 ns (ss corners).
+**CLS inner plate meeting the OTA output before the direct switch was off.** The larger dummies load the direct switch's slow gate drivers, and in the first full sign-off run the CLS bank's inner plate met the OTA output 1.9 ns after the direct switch was fully off at typical and 0.9 ns before it at ff_hot. The two turn-on taps of the level-shift path were lengthened (L = 6 um), and the switches testbench in the clean-clone run of the README gives 2.07 ns at ff_hot and more elsewhere.
 
-**Comparator reset with no margin.** The reset interlock let the comparator clock fall as the direct or input switch gate crossed mid-rail, so in the first full sign-off run the reset came 0.03 to 0.13 ns before the gate reached mid-rail at every corner. Res now counts as driven only after the gate has been past mid-rail for one delay cell, and the reset comes 2.7 ns (typical) to 4.6 ns (ss_hot) after it.
+**Comparator reset with no margin.** The reset interlock let the comparator clock fall as the direct or input switch gate crossed mid-rail, so in the first full sign-off run the reset came 0.03 to 0.13 ns before the gate reached mid-rail at every corner. Res now counts as driven only after the gate has been past mid-rail for one delay cell, and in the clean-clone run of the README the reset comes at least 3.59 ns (typical) after it.
 
 **Power-down current of 17.9 uA at ff_hot.** A leakage run of the blocks alone at ff, 1.89 V, 125 C in power-down gave 14.5 uA for the switch network, 0.4 uA for the OTA, CMFB and bias together and 2 nA for a comparator. The PMOS devices of the switch network's logic, delay cells and drivers were at the minimum length of 0.15 um, which leaks strongly at the hot fast corner, as the comparator's PMOS did. They are now at L = 0.25 um, the same leakage run gives 16 nA for the switch network, and the power-down testbench gives 2.53 uA at ff_hot (``signoff sim`` of the powerdown bench).
 
