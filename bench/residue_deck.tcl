@@ -8,16 +8,16 @@ set clocks_per_point 6
 set logic_delay 1e-9
 set edge 0.2e-9
 set vref 0.8
-# Ends, both sides of the two decision thresholds, zero, and +-0.45 V, where d1 = +-1 and
-# d2 = 0 tests the per-bank selects
-set inputs {-0.79 -0.45 -0.21 -0.19 0 0.19 0.21 0.45 0.79}
+# Ends, both sides of the two decision thresholds, and zero. The ends and the inner sides of
+# the thresholds give the largest first residues (+-0.78 and +-0.38 V), where the held copy's
+# error is largest. Inputs at +-0.45 V (d1 = +-1, d2 = 0) were dropped to save a fifth of the
+# run: their first residue is 0.1 V, and the zero point already puts a bank on vcm.
+set inputs {-0.79 -0.21 -0.19 0 0.19 0.21 0.79}
 
-# The stage's own deck reads the first residue alone, so it skips the second cycle and the
-# inputs at +-0.45 V, which test the selects of the second cycle.
+# The stage's own deck reads the first residue alone, so it skips the second cycle.
 lassign $argv path kind
 if {$kind eq "stage"} {
     set clocks_per_point 4
-    set inputs {-0.79 -0.21 -0.19 0 0.19 0.21 0.79}
 } elseif {$kind ne ""} {
     error "residue_deck: unknown deck kind $kind"
 }

@@ -61,7 +61,8 @@ Vcclk cclk 0 pwl(0 0 {t+1n} 0 {t+1.2n} {vdd} {2*t+1n} {vdd} {2*t+1.2n} 0
 + {6.5*t+1n} 0 {6.5*t+1.2n} {vdd} {8*t+1n} {vdd} {8*t+1.2n} 0
 + {8.5*t+1n} 0 {8.5*t+1.2n} {vdd} {10*t+1n} {vdd} {10*t+1.2n} 0
 + {10.5*t+1n} 0 {10.5*t+1.2n} {vdd} {12*t+1n} {vdd} {12*t+1.2n} 0
-+ {12.5*t+1n} 0 {12.5*t+1.2n} {vdd} {14*t+1n} {vdd} {14*t+1.2n} 0)
++ {12.5*t+1n} 0 {12.5*t+1.2n} {vdd} {14*t+1n} {vdd} {14*t+1.2n} 0
++ {15*t+1n} 0 {15*t+1.2n} {vdd})
 Vpd pd 0 0
 
 Xswitches clk samp lvl bank sela_p sela_m selb_p selb_m cclk pd comp_clk ph_a ph_r
@@ -74,7 +75,8 @@ Xwires_caps cai_p cao_p cbi_p cbo_p cai_n cao_n cbi_n cbo_n 0 wires_caparray
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 1210n 0 0.5n
+* the record runs into the strobe of the next sample, so that its reset ends inside it
+tran 0.1n 1300n 0 0.5n
 let tclk = 83.333e-9
 let half = vdd_value/2
 
@@ -95,6 +97,18 @@ let margins[1] = reset2 - dir_on2
 let margins[2] = reset3 - in_on3
 let reset_margin_ns = 1e9*vecmin(margins)
 print reset_margin_ns
+
+* each of those resets must also last until the strobe: a reset that starts too late to end
+* before the comparator clock rises again is too short to clear the latch, or never happens
+meas tran reset_end1 when v(comp_clk)=$&half rise=1 from=$&reset1
+meas tran reset_end2 when v(comp_clk)=$&half rise=1 from=$&reset2
+meas tran reset_end3 when v(comp_clk)=$&half rise=1 from=$&reset3
+let widths = vector(3)
+let widths[0] = reset_end1 - reset1
+let widths[1] = reset_end2 - reset2
+let widths[2] = reset_end3 - reset3
+let reset_width_ns = 1e9*vecmin(widths)
+print reset_width_ns
 
 * gates and terminals of every signal switch for the non-overlap post script
 wrdata switches.dat vdda vinp vinn resp resn oap oan sump sumn vcm vrefp vrefn

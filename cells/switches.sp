@@ -82,17 +82,17 @@ XIB1 bb0 b0 vdda vssa switches_inv
 * The selects need no delay, because the control changes a bank's select only while that
 * bank is the CLS bank and its DAC switches are held open by the bank taps.
 * The two later stages are longer so the slow direct edge ends well before any turn-on.
-XDS1 s0 s1 sb1 vdda vssa switches_delay lc=6 lcp=1.1
-XDS2 s1 s1x s1xb vdda vssa switches_delay lc=4 lcp=0.75
-XDS3 s1x s2 sb2 vdda vssa switches_delay lc=4 lcp=0.75
-XDL1 l0 l1 lb1 vdda vssa switches_delay
+XDS1 s0 s1 sb1 vdda vssa switches_delay lc=6 lcp=0.55
+XDS2 s1 s1x s1xb vdda vssa switches_delay lc=4 lcp=0.55
+XDS3 s1x s2 sb2 vdda vssa switches_delay lc=4 lcp=0.55
+XDL1 l0 l1 lb1 vdda vssa switches_delay lc=1.5 lcp=0.55
 * The level-shift taps are longer still, because the direct switch's slow edge, loaded by
 * its dummies, must end before the CLS inner plate meets the OTA output.
-XDL2 l1 l1x l1xb vdda vssa switches_delay lc=6 lcp=1.1
-XDL3 l1x l2 lb2 vdda vssa switches_delay lc=6 lcp=1.1
-XDB1 b0 b1 bb1 vdda vssa switches_delay
-XDB2 b1 b1x b1xb vdda vssa switches_delay lc=4 lcp=0.75
-XDB3 b1x b2 bb2 vdda vssa switches_delay lc=4 lcp=0.75
+XDL2 l1 l1x l1xb vdda vssa switches_delay lc=3 lcp=0.55
+XDL3 l1x l2 lb2 vdda vssa switches_delay lc=3 lcp=0.55
+XDB1 b0 b1 bb1 vdda vssa switches_delay lc=2 lcp=0.35
+XDB2 b1 b1x b1xb vdda vssa switches_delay lc=2 lcp=0.35
+XDB3 b1x b2 bb2 vdda vssa switches_delay lc=2 lcp=0.35
 * decode inner switches from prompt and second-tap inputs
 XGTIE s0 s2 tieb vdda vssa switches_nand2
 XGAVCM bb0 lb0 bb2 lb2 avcmb vdda vssa switches_nand4
@@ -110,7 +110,7 @@ XIBMB selb_m bmb0 vdda vssa switches_inv
 
 * decode outer switches from first-tap and second-tap inputs
 XGIN s1 s2 inb vdda vssa switches_nand2
-XGDIR sb1 lb1 sb2 lb2 dirb vdda vssa switches_nand4
+XGDIR sb1 lb1 s1xb dirb vdda vssa switches_nand3
 XGARES1 b1 sb1 ares1 vdda vssa switches_nand2
 XGARES2 b2 sb2 ares2 vdda vssa switches_nand2
 XGARES ares1 ares2 aresb vdda vssa switches_nand2

@@ -138,15 +138,15 @@ set logic {
     {XIL1 inv {lb0 l0} {}}
     {XIB0 inv {bank bb0} {}}
     {XIB1 inv {bb0 b0} {}}
-    {XDS1 delay {s0 s1 sb1} {lc 6 lcp 1.1}}
-    {XDS2 delay {s1 s1x s1xb} {lc 4 lcp 0.75}}
-    {XDS3 delay {s1x s2 sb2} {lc 4 lcp 0.75}}
-    {XDL1 delay {l0 l1 lb1} {}}
-    {XDL2 delay {l1 l1x l1xb} {lc 6 lcp 1.1}}
-    {XDL3 delay {l1x l2 lb2} {lc 6 lcp 1.1}}
-    {XDB1 delay {b0 b1 bb1} {}}
-    {XDB2 delay {b1 b1x b1xb} {lc 4 lcp 0.75}}
-    {XDB3 delay {b1x b2 bb2} {lc 4 lcp 0.75}}
+    {XDS1 delay {s0 s1 sb1} {lc 6 lcp 0.55}}
+    {XDS2 delay {s1 s1x s1xb} {lc 4 lcp 0.55}}
+    {XDS3 delay {s1x s2 sb2} {lc 4 lcp 0.55}}
+    {XDL1 delay {l0 l1 lb1} {lc 1.5 lcp 0.55}}
+    {XDL2 delay {l1 l1x l1xb} {lc 3 lcp 0.55}}
+    {XDL3 delay {l1x l2 lb2} {lc 3 lcp 0.55}}
+    {XDB1 delay {b0 b1 bb1} {lc 2 lcp 0.35}}
+    {XDB2 delay {b1 b1x b1xb} {lc 2 lcp 0.35}}
+    {XDB3 delay {b1x b2 bb2} {lc 2 lcp 0.35}}
     {XGTIE nand2 {s0 s2 tieb} {}}
     {XGAVCM nand4 {bb0 lb0 bb2 lb2 avcmb} {}}
     {XGAOA nand4 {bb0 l0 bb2 l2 aoab} {}}
@@ -159,7 +159,7 @@ set logic {
     {XIBPB inv {selb_p bpb0} {}}
     {XIBMB inv {selb_m bmb0} {}}
     {XGIN nand2 {s1 s2 inb} {}}
-    {XGDIR nand4 {sb1 lb1 sb2 lb2 dirb} {}}
+    {XGDIR nand3 {sb1 lb1 s1xb dirb} {}}
     {XGARES1 nand2 {b1 sb1 ares1} {}}
     {XGARES2 nand2 {b2 sb2 ares2} {}}
     {XGARES nand2 {ares1 ares2 aresb} {}}
