@@ -210,10 +210,13 @@ XSDIRXN resn oap vssa vdda vdda vssa switches_tg wn=5 wp=14
 * dummies with both terminals on res, clocked in antiphase
 * Sized in the stage, with the OTA driving oa, for zero charge left in the CLS bank at
 * res = vcm -0.39 V per side; the switch-alone test with a resistive oa needed half this size.
-XMDUMNP resp gp_dir resp vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.24 nf=1 ad=0.94 as=0.94 pd=7.06 ps=7.06
-XMDUMPP resp gn_dir resp vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7.4 nf=1 ad=2.15 as=2.15 pd=15.38 ps=15.38
-XMDUMNN resn gp_dir resn vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.24 nf=1 ad=0.94 as=0.94 pd=7.06 ps=7.06
-XMDUMPN resn gn_dir resn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7.4 nf=1 ad=2.15 as=2.15 pd=15.38 ps=15.38
+* With the faster level-shift taps of the drawn stage they are 1.15 times that size, from cut
+* residue runs at 0.70, 0.85, 1.0 and 1.15 times, where the held copy's error at +-0.78 V fell
+* by about 2.5 mV (tt) and 3.5 mV (ff_hot) for every 0.15.
+XMDUMNP resp gp_dir resp vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.72 nf=1 ad=1.08 as=1.08 pd=8.02 ps=8.02
+XMDUMPP resp gn_dir resp vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8.5 nf=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
+XMDUMNN resn gp_dir resn vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.72 nf=1 ad=1.08 as=1.08 pd=8.02 ps=8.02
+XMDUMPN resn gn_dir resn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8.5 nf=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
 
 * bank A inner plate, common-mode switches
 XSAVCMP cai_p vcm gn_avcm gp_avcm vdda vssa switches_tg wn=8 wp=10

@@ -51,8 +51,8 @@ set signal_switches_p {
     {XSBMP tg {cbo_p vrefn gn_bm gp_bm} {wn 5 wp 14}}
     {XSBZP tg {cbo_p vcm gn_bz gp_bz} {wn 8 wp 10}}
     {join R}
-    {XMDUMNP mos {resp gp_dir resp} {type nl w 3.24 l 0.15}}
-    {XMDUMPP mos {resp gn_dir resp} {type pl w 7.4 l 0.35}}
+    {XMDUMNP mos {resp gp_dir resp} {type nl w 3.72 l 0.15}}
+    {XMDUMPP mos {resp gn_dir resp} {type pl w 8.5 l 0.35}}
     {XSARESP tg {cao_p resp gn_ares gp_ares} {wn 5 wp 14}}
     {XSBRESP tg {cbo_p resp gn_bres gp_bres} {wn 5 wp 14}}
     {XSDIRP tg {oap resp gn_dir gp_dir} {wn 5 wp 14}}
@@ -80,8 +80,8 @@ set signal_switches_n {
     {XSBMN tg {cbo_n vrefp gn_bm gp_bm} {wn 5 wp 14}}
     {XSBZN tg {cbo_n vcm gn_bz gp_bz} {wn 8 wp 10}}
     {join R}
-    {XMDUMNN mos {resn gp_dir resn} {type nl w 3.24 l 0.15}}
-    {XMDUMPN mos {resn gn_dir resn} {type pl w 7.4 l 0.35}}
+    {XMDUMNN mos {resn gp_dir resn} {type nl w 3.72 l 0.15}}
+    {XMDUMPN mos {resn gn_dir resn} {type pl w 8.5 l 0.35}}
     {XSARESN tg {cao_n resn gn_ares gp_ares} {wn 5 wp 14}}
     {XSBRESN tg {cbo_n resn gn_bres gp_bres} {wn 5 wp 14}}
     {XSDIRN tg {oan resn gn_dir gp_dir} {wn 5 wp 14}}
@@ -321,6 +321,11 @@ proc lay_device {device row} {
     set fingers [expr {int(ceil($w / $most - 1e-9))}]
     while {$hundredths % $fingers} { incr fingers }
     set finger_w [format %.2f [expr {$hundredths / 100.0 / $fingers}]]
+    # A width with no such split below the row's limit (a prime number of hundredths) would
+    # come out in fingers narrower than the kit's models cover, so stop instead.
+    if {$finger_w < 0.42} {
+        error "$name: W = $w um splits only into fingers of $finger_w um; choose a width with a factor"
+    }
     # Fingers shorter than 0.26 um get contacts on alternate ends, so each is its own device.
     if {$l < 0.26} {
         set units $fingers

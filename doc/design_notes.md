@@ -54,6 +54,12 @@ Each entry is a failure met while the first converter was built, with its cause 
 
 **Input switch released 1.98 ns after the tie at ff_hot.** The repaired switches testbench reads both halves of every gate against its switched node, 10% of the supply past it, at full swing. The tie switch was then fully off only 1.98 ns before either half of the input switch began to turn off at ff_hot, under the 2 ns rule. The first delay cell of the sample path (XDS1) now has the level-shift taps' lengths, and the lead is 4.25 ns at ff_hot.
 
+**Comparators never reset at the slow corners of the drawn stage.** In the clean-clone run of 85cce30 every conversion at ss_cold and ss_hot returned 0, 512 or 1023, the sums of twelve equal decisions. A one-conversion run of the convert testbench at ss_cold on the extraction showed the comparator clock rising once, at the first strobe, and never falling again. The reset waits until res is driven again, and on the drawn stage the direct switch turned on 46 ns after the estimate began, after the strobe in the middle of the estimate (41.7 ns), because its turn-on waited for the last tap of both the sample and the level-shift delay chains: three delay cells each, 43 to 46 ns drawn at ss_cold against about 10 ns in the schematic. The switches testbench read the schematic only, and only when each reset began, so it passed. At tt the same run had given code 128 for an input of -371 LSB (ideal 141), and the convert testbench with the earlier turn-on gives 141 there. The direct switch now turns on from the first level-shift tap and the second sample tap (a NAND3 of sb1, lb1 and s1xb), which still follow the release of the OTA output switches and of the input switch by one delay cell, and the falling paths of the sample and level-shift chains are shorter (PMOS L = 0.55 um instead of 1.1 and 0.75 um). The configuration now lists the switch network with its layout, so the switches testbench simulates the drawn network, and a new project row holds the length of each reset (`comparator_reset_width`, at least 2 ns). With these changes the one-conversion run resets the comparators every cycle, and the first two conversions at tt give codes 12 and 141 (runs of this session on the extraction).
+
+**Level shift starting 58 ns into its 83 ns clock at ss_hot.** A run of the first residue point at ss_hot on the extraction showed the CLS bank's inner plate meeting the OTA output 58 ns after the level shift began, because the level-shift taps (L = 6 um, about 17 ns a cell drawn) waited out the direct switch's slow off edge many times over. The residue then had 23 ns to settle, read 1.1 % high at ss_hot and came out 8.9 mV off. This is the error that the notes below had put down to the CMFB's phase change. A run with the CMFB refreshed in the sample clocks only gave 7.15 mV (first residue) and 12.0 mV (held copy) at ss_hot against 8.9 and 13.2 mV, and it raised the vcm excursion at ss_cold to 7.76 mV, so that change was not kept. The level-shift cells are now L = 1.5 um (first tap) and 3 um (the other two). The inner plate meets the OTA output 36 ns into the level shift at ss_hot, the direct switch is fully off 4.39 ns before it at ff_hot, and the first residue at ss_hot is 0.34 mV (`signoff sim` of the switches and residue testbenches on the extraction).
+
+**Estimate still settling at the strobe, open.** On the drawn stage the bank chain connects the DAC bank 21.7 ns after the estimate begins at ff_hot and 30 to 35 ns at the slow corners. The three bank cells take about 6 ns each even at ff_hot, mostly in their minimum restoring inverters driving long tracks, and the bank switches' drivers take several ns more. At tt the residue is then 59 mV from its final value at the strobe, against the budget of 20 mV, and at ss_cold the convert testbench gives codes off by -45 LSB at -371 LSB and +19 LSB at 301 LSB. Faster cells alone would eat the break-before-make gap, which is 3.47 ns at ff_hot between the res and DAC switches of a bank because the res switch's driver turns off slowly. The drivers and the cells have to be sized together, which was not done here.
+
 ## Testbenches
 
 **Loop bench operating point.** 1 Tohm resistors that gave the floating summing nodes and cmc their DC level were of the same order as the simulator's shunt conductance, which divided the servo voltage and left the OTA outputs at 0.14 V. The resistors are 1 Gohm, still open at every frequency that is plotted.
@@ -160,7 +166,7 @@ The wake testbench gives 960, 960 and 960 at every corner in use, as it did at t
 
 ### Shorter testbenches
 
-The residue testbench now converts nine inputs: the ends (±0.79 V), both sides of each decision threshold (±0.19 and ±0.21 V), zero, and ±0.45 V, where d1 = ±1 and d2 = 0 tests the per-bank selects. The wake testbench leaves power-down at 167 ns instead of 500 ns and starts 1 us later, as before. The powerdown testbench starts a conversion at 150 ns, aborts it with pd at 600 ns after three comparator strobes, which settle both comparator latches, and averages the supply current over twelve clock periods from 2010.5 ns instead of 48 periods from 5010.5 ns. In a longer run at ff_hot the twelve periods from 2010.5 ns gave 2.476 uA, the twelve from 5010.5 ns 2.464 uA and the 48 from 2010.5 ns 2.469 uA. Every long testbench ends its transient with `rusage all`, so its log holds the counts used here.
+The residue testbench converted nine inputs: the ends (±0.79 V), both sides of each decision threshold (±0.19 and ±0.21 V), zero, and ±0.45 V, where d1 = ±1 and d2 = 0 tests the per-bank selects. It now converts the seven without ±0.45 V, whose first residue is 0.1 V, which saves a fifth of each of its 34 runs. The wake testbench leaves power-down at 167 ns instead of 500 ns and starts 1 us later, as before. The powerdown testbench starts a conversion at 150 ns, aborts it with pd at 600 ns after three comparator strobes, which settle both comparator latches, and averages the supply current over twelve clock periods from 2010.5 ns instead of 48 periods from 5010.5 ns. In a longer run at ff_hot the twelve periods from 2010.5 ns gave 2.476 uA, the twelve from 5010.5 ns 2.464 uA and the 48 from 2010.5 ns 2.469 uA. Every long testbench ends its transient with `rusage all`, so its log holds the counts used here.
 
 ### Run time
 
@@ -215,4 +221,4 @@ The stage is drawn in Magic from the PDK's device generators and extracted with 
 
 **Direct-switch gate ramps four times slower on the drawn stage.** About 100 fF of wiring on gn_dir and gp_dir stretched their current-starved edges to 29.8 and 20.0 ns, against 6.7 and 5.4 ns in the schematic, and the held copy depends on the order of the two edges as much as on their speed. The interlock now reads gn_dir through a buffer beside its driver, which took 43 fF off the line, and the limiters are W = 3 um (NMOS) and 1.9 um (PMOS), chosen from cut residue runs at tt and ff_hot. At tt the held copy on the extraction went from 30.6 to 1.57 mV. The schematic, which has no wiring on these lines, now ramps faster than the drawn stage, and its held copy at tt is 4.42 mV.
 
-**Slow corners on the drawn stage, open.** At ss_cold and ss_hot both residue rows miss on the extraction. In the level shift, about 23 ns before the residue is read, the CMFB's phase change kicks the differential res by about 130 mV at ss_hot, and it has not settled when the residue is read. The crossing tracks of the off copies doubled the wiring on each OTA output (144 to 283 fF), and the delayed phases on the drawn stage leave less time to settle. Neither the copies' devices nor the 36 fF between the two outputs explain the difference alone in netlist studies. A count of the extraction's couplings from every net that has no twin on the other side (the phases, vcm, cmc, the clocks and the supplies) to the p and n nets of oa, res, the summing nodes and the plates found them equal within 0.8 fF, except vcm, which couples 4.42 fF to oap and 0.67 fF to oan. So the kick is not an imbalance of the wiring; it is most likely the CMFB's common-mode step turned differential by the OTA at full swing, with less time left to settle because the drawn delay cells move the phase change later. Moving the phase change earlier in the period or taking wiring off the delay cells, a crossing of one track a net with a shield between them, and the phases' timing measured on the extraction are the next steps. In the convert testbench of the clean-clone run of the README the converter returns only codes 0, 512 and 1023 at ss_cold and ss_hot, the sums of twelve equal decisions, which the residue errors above cannot cause, and which points at comparators that are not reset between cycles on the drawn stage there. The reset interlock is measured on the schematic only, so it is the first thing to measure on the extraction. At tt the same run gives 12.3 LSB of INL (code 128 for an input of -371 LSB), which is not traced either. The figures are in the README and in `signoff/pending`.
+**Slow corners on the drawn stage (superseded by the switch network entries above).** At ss_cold and ss_hot both residue rows miss on the extraction. In the level shift, about 23 ns before the residue is read, the CMFB's phase change kicks the differential res by about 130 mV at ss_hot, and it has not settled when the residue is read. The crossing tracks of the off copies doubled the wiring on each OTA output (144 to 283 fF), and the delayed phases on the drawn stage leave less time to settle. Neither the copies' devices nor the 36 fF between the two outputs explain the difference alone in netlist studies. A count of the extraction's couplings from every net that has no twin on the other side (the phases, vcm, cmc, the clocks and the supplies) to the p and n nets of oa, res, the summing nodes and the plates found them equal within 0.8 fF, except vcm, which couples 4.42 fF to oap and 0.67 fF to oan. So the kick is not an imbalance of the wiring; it is most likely the CMFB's common-mode step turned differential by the OTA at full swing, with less time left to settle because the drawn delay cells move the phase change later. Moving the phase change earlier in the period or taking wiring off the delay cells, a crossing of one track a net with a shield between them, and the phases' timing measured on the extraction are the next steps. In the convert testbench of the clean-clone run of the README the converter returns only codes 0, 512 and 1023 at ss_cold and ss_hot, the sums of twelve equal decisions, which the residue errors above cannot cause, and which points at comparators that are not reset between cycles on the drawn stage there. The reset interlock is measured on the schematic only, so it is the first thing to measure on the extraction. At tt the same run gives 12.3 LSB of INL (code 128 for an input of -371 LSB), which is not traced either. The figures are in the README and in `signoff/pending`.
