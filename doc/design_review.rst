@@ -131,9 +131,12 @@ Cases from the second review
      - ``switches`` bench and the project's row ``comparator_reset_interlock``, which holds the
        comparator reset at or after the moment res is driven again at the end of the sample, of a
        level shift and before the next sample. The first full sign-off run found the reset 0.03 to
-       0.13 ns early at every corner, so the interlock now waits one delay cell more (3.59 ns after
-       the drive at typical in the run of the README); ``residue`` bench
-       ``hold_error_mv``.
+       0.13 ns early at every corner, so the interlock now waits one delay cell more. On the drawn
+       stage the direct switch then turned on after the strobe at the slow corners, so the
+       comparators were never reset there; the bench now simulates the drawn switch network and
+       the row ``comparator_reset_width`` holds each reset to at least 2 ns (10.5 ns at worst,
+       ss_cold, and the reset 7.55 ns after the drive at worst, ff_hot, in the run of the
+       README); ``residue`` bench ``hold_error_mv``.
    * - S2
      - The binding residue row holds on the extracted stage in the mismatch run, but the plan ran
        mismatch on the schematic only. Layout coupling and device mismatch can add up past the
@@ -207,8 +210,8 @@ each line, on the drawn and extracted stage unless a line says schematic.
      - Risks the held copy and DC codes at ``ff_hot``
      - Both halves of every pair that must not conduct together are read against their switched
        node, 10 % of the supply past it, at every corner.
-     - ``switches`` bench and the row ``switch_nonoverlap``: 4.23 ns at worst (``ff_hot``) with the
-       off copies in the switch network, and the reset interlock 3.73 ns.
+     - ``switches`` bench and the row ``switch_nonoverlap``, on the drawn switch network: 3.45 ns
+       at worst (``ff_hot``) in the run of the README.
    * - F5
      - A failed measure in the loop bench's control loop kept the previous network's crossover.
      - Margins and gains lost at a corner
@@ -218,7 +221,7 @@ each line, on the drawn and extracted stage unless a line says schematic.
    * - F6
      - The sign-off used about 370 CPU-minutes, too much for a 2-core machine within 120 minutes.
      - Nothing lands once CI outgrows its limit
-     - The cost was profiled, the residue bench cut to nine chosen inputs, the long benches moved
+     - The cost was profiled, the residue bench cut to seven chosen inputs, the long benches moved
        to Gear integration at trtol 7 after a convergence study, the stage's own bench cut to the
        first residue, and the two configurations run side by side.
      - README bench table. The budget of 150 CPU-minutes is not met, see ``signoff/pending``.

@@ -58,7 +58,7 @@ Each entry is a failure met while the first converter was built, with its cause 
 
 **Level shift starting 58 ns into its 83 ns clock at ss_hot.** A run of the first residue point at ss_hot on the extraction showed the CLS bank's inner plate meeting the OTA output 58 ns after the level shift began, because the level-shift taps (L = 6 um, about 17 ns a cell drawn) waited out the direct switch's slow off edge many times over. The residue then had 23 ns to settle, read 1.1 % high at ss_hot and came out 8.9 mV off. This is the error that the notes below had put down to the CMFB's phase change. A run with the CMFB refreshed in the sample clocks only gave 7.15 mV (first residue) and 12.0 mV (held copy) at ss_hot against 8.9 and 13.2 mV, and it raised the vcm excursion at ss_cold to 7.76 mV, so that change was not kept. The level-shift cells are now L = 1.5 um (first tap) and 3 um (the other two). The inner plate meets the OTA output 36 ns into the level shift at ss_hot, the direct switch is fully off 4.39 ns before it at ff_hot, and the first residue at ss_hot is 0.34 mV (`signoff sim` of the switches and residue testbenches on the extraction).
 
-**Estimate still settling at the strobe, open.** On the drawn stage the bank chain connects the DAC bank 21.7 ns after the estimate begins at ff_hot and 30 to 35 ns at the slow corners. The three bank cells take about 6 ns each even at ff_hot, mostly in their minimum restoring inverters driving long tracks, and the bank switches' drivers take several ns more. At tt the residue is then 59 mV from its final value at the strobe, against the budget of 20 mV, and at ss_cold the convert testbench gives codes off by -45 LSB at -371 LSB and +19 LSB at 301 LSB. Faster cells alone would eat the break-before-make gap, which is 3.47 ns at ff_hot between the res and DAC switches of a bank because the res switch's driver turns off slowly. The drivers and the cells have to be sized together, which was not done here.
+**Estimate still settling at the strobe, open.** On the drawn stage the bank chain connects the DAC bank 21.5 ns after the estimate begins at ff_hot and 30 to 37 ns at the slow corners (switches testbench on the drawn network, clean-clone run of the README). The three bank cells take about 6 ns each even at ff_hot, mostly in their minimum restoring inverters driving long tracks, and the bank switches' drivers take several ns more. At tt the residue is then 59 mV from its final value at the strobe, against the budget of 20 mV, and at ss_cold the convert testbench gives codes off by -45 LSB at -371 LSB and +19 LSB at 301 LSB. Faster cells alone would eat the break-before-make gap, which is 3.47 ns at ff_hot between the res and DAC switches of a bank because the res switch's driver turns off slowly. The drivers and the cells have to be sized together, which was not done here.
 
 ## Testbenches
 
@@ -192,6 +192,9 @@ Before the change the residue testbench gave error_mv of 0.027, 0.371, 0.013 and
 The extraction costs more than twice as much a Newton iteration as the schematic, while the iteration counts stay close. The first stage testbench (nine inputs, six clocks a point) took 85,152 iterations and 859 s at tt on the extraction, against 79,775 iterations and 392 s for the residue testbench on the schematic. The convert testbench took 285,623 iterations, 65,414 time points and 3,517 s at tt on the extraction (`signoff sim` of the convert bench), against 258,168 iterations and 1,353 s on the schematic. The extraction holds 6,693 capacitors beside 825 MOS devices, and the load time grows with them.
 
 The stage's own testbench reads only the first residue, so it converts seven inputs (the ends, both sides of each threshold and zero) in four clocks a point, 3.2 us in all against 5.3 us for the residue testbench, and takes 9.5 minutes at tt instead of 14.6. Its first residue moved from 0.663 to 0.684 mV at tt with the shorter schedule, on the stage drawn before the OTA and the switch network were changed.
+
+
+A cut residue run at tt (the first two points, 2.1 us) took 177 s on the extraction (31,153 iterations, 7,015 time points, 108 s of load time) and 114 s with every parasitic capacitor of the extraction removed (28,687 iterations, 4,895 time points, 75 s of load time), so the capacitors cost about a quarter of each iteration's load (3.5 against 2.6 ms) and add 43 % more time points. The same cut run with ngspice's device bypass (`option bypass=1`) took 148 s, but moved the common mode of res by 18 mV and the differential residue by 0.5 mV, so it is not used. In the clean-clone run of the README one residue run (4.35 us) took about 13 minutes with eight runs sharing the cores; at the cut run's pace it would take about 6 minutes alone.
 
 ## Layout
 
