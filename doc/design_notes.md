@@ -60,6 +60,8 @@ Each entry is a failure met while the first converter was built, with its cause 
 
 **Estimate still settling at the strobe, open.** On the drawn stage the bank chain connects the DAC bank 21.5 ns after the estimate begins at ff_hot and 30 to 37 ns at the slow corners (switches testbench on the drawn network, clean-clone run of the README). The three bank cells take about 6 ns each even at ff_hot, mostly in their minimum restoring inverters driving long tracks, and the bank switches' drivers take several ns more. At tt the residue is then 59 mV from its final value at the strobe, against the budget of 20 mV, and at ss_cold the convert testbench gives codes off by -45 LSB at -371 LSB and +19 LSB at 301 LSB. Faster cells alone would eat the break-before-make gap, which is 3.47 ns at ff_hot between the res and DAC switches of a bank because the res switch's driver turns off slowly. The drivers and the cells have to be sized together, which was not done here.
 
+**Trial of faster bank cells, not merged.** On a separate branch (exp, commit 34c14b5) the three bank cells got restoring inverters three times wider (0.42/0.84 to 1.26/2.52 um) and the res switches' drivers twice the width. In `signoff sim` runs on the extraction the DAC bank then connects 25.8 ns into the estimate at ss_cold (31.4 before) and 31.8 ns at ss_hot (37.2), the smallest break-before-make gap falls to 2.05 ns at ff_hot (3.45 before, limit 2), and the held copy stays at 1.95 mV (tt) and 1.63 mV (ff_hot). The vcm excursion at ss_cold is 4.43 mV, and the first residue and held copy at ss_cold are 0.825 and 6.98 mV, unchanged, because they are set by the late level shift. The convert testbench at ss_hot gives the ideal codes 13, 141, 383, 472, 565, 639, 813 and 1011 (INL 0), and at ss_cold all codes are within 2 LSB except 832 for 301 LSB (INL 18.4 LSB, against 44.3 LSB in the clean-clone run of the README), so the slow corners need still more speed there. It was found too late for a whole clean-clone run, so it is not in the converter, and its 2.05 ns gap leaves no margin at ff_hot.
+
 ## Testbenches
 
 **Loop bench operating point.** 1 Tohm resistors that gave the floating summing nodes and cmc their DC level were of the same order as the simulator's shunt conductance, which divided the servo voltage and left the OTA outputs at 0.14 V. The resistors are 1 Gohm, still open at every frequency that is plotted.
