@@ -78,18 +78,25 @@ XIL1 lb0 l0 vdda vssa switches_inv
 XIB0 bank bb0 vdda vssa switches_inv
 XIB1 bb0 b0 vdda vssa switches_inv
 
-* delay inputs, first tap for outer turn-off, second tap for every turn-on
+* delay inputs, first tap for outer turn-off, second tap for turn-on (the direct switch
+* turns on earlier, see its decode)
 * The selects need no delay, because the control changes a bank's select only while that
 * bank is the CLS bank and its DAC switches are held open by the bank taps.
-* The two later stages are longer so the slow direct edge ends well before any turn-on.
+* A rising input passes the NMOS of each cell (lc) and a falling one its PMOS (lcp). Only the
+* rising edges of samp and lvl turn the direct switch off on its slow limited edge, so only
+* the NMOS paths are long: the input, tie and CLS inner-plate switches turn on after that edge
+* has ended. The PMOS paths are short, because on the drawn stage the estimate must start
+* early enough for the comparator reset and the strobe in the middle of its clock.
 XDS1 s0 s1 sb1 vdda vssa switches_delay lc=6 lcp=0.55
 XDS2 s1 s1x s1xb vdda vssa switches_delay lc=4 lcp=0.55
 XDS3 s1x s2 sb2 vdda vssa switches_delay lc=4 lcp=0.55
+* The level-shift taps leave the direct switch fully off 4.4 ns before the CLS inner plate
+* meets the OTA output at ff_hot, and let that happen 31 to 36 ns into the level shift at the
+* slow corners of the drawn stage (58 ns with L = 6 um, too late to settle).
 XDL1 l0 l1 lb1 vdda vssa switches_delay lc=1.5 lcp=0.55
-* The level-shift taps are longer still, because the direct switch's slow edge, loaded by
-* its dummies, must end before the CLS inner plate meets the OTA output.
 XDL2 l1 l1x l1xb vdda vssa switches_delay lc=3 lcp=0.55
 XDL3 l1x l2 lb2 vdda vssa switches_delay lc=3 lcp=0.55
+* Both edges of bank start an estimate, so the bank cells are short both ways.
 XDB1 b0 b1 bb1 vdda vssa switches_delay lc=2 lcp=0.35
 XDB2 b1 b1x b1xb vdda vssa switches_delay lc=2 lcp=0.35
 XDB3 b1x b2 bb2 vdda vssa switches_delay lc=2 lcp=0.35
@@ -110,6 +117,10 @@ XIBMB selb_m bmb0 vdda vssa switches_inv
 
 * decode outer switches from first-tap and second-tap inputs
 XGIN s1 s2 inb vdda vssa switches_nand2
+* The direct switch turns on one cell after the OTA output switches release (lb1) and one cell
+* after the input switch releases (s1xb), not at the second taps, which on the drawn stage
+* closed it after the comparator strobe and kept the interlock from ever resetting the
+* comparators at the slow corners.
 XGDIR sb1 lb1 s1xb dirb vdda vssa switches_nand3
 XGARES1 b1 sb1 ares1 vdda vssa switches_nand2
 XGARES2 b2 sb2 ares2 vdda vssa switches_nand2

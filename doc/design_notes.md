@@ -226,4 +226,6 @@ The stage is drawn in Magic from the PDK's device generators and extracted with 
 
 **Direct-switch gate ramps four times slower on the drawn stage.** About 100 fF of wiring on gn_dir and gp_dir stretched their current-starved edges to 29.8 and 20.0 ns, against 6.7 and 5.4 ns in the schematic, and the held copy depends on the order of the two edges as much as on their speed. The interlock now reads gn_dir through a buffer beside its driver, which took 43 fF off the line, and the limiters are W = 3 um (NMOS) and 1.9 um (PMOS), chosen from cut residue runs at tt and ff_hot. At tt the held copy on the extraction went from 30.6 to 1.57 mV. The schematic, which has no wiring on these lines, now ramps faster than the drawn stage, and its held copy at tt is 4.42 mV.
 
+**Dummies drawn as 23 fingers of 0.37 um.** A trial width of 8.51 um for the PMOS res-side dummies has no split into whole hundredths under the row's finger limit but 23 fingers of 0.37 um, which the script drew and the kit's models do not cover, so every run at that width stopped with no model for the device. The widths used are 3.72 and 8.5 um, and the switch network's script now stops on a width whose fingers would come out under 0.42 um.
+
 **Slow corners on the drawn stage (superseded by the switch network entries above).** At ss_cold and ss_hot both residue rows miss on the extraction. In the level shift, about 23 ns before the residue is read, the CMFB's phase change kicks the differential res by about 130 mV at ss_hot, and it has not settled when the residue is read. The crossing tracks of the off copies doubled the wiring on each OTA output (144 to 283 fF), and the delayed phases on the drawn stage leave less time to settle. Neither the copies' devices nor the 36 fF between the two outputs explain the difference alone in netlist studies. A count of the extraction's couplings from every net that has no twin on the other side (the phases, vcm, cmc, the clocks and the supplies) to the p and n nets of oa, res, the summing nodes and the plates found them equal within 0.8 fF, except vcm, which couples 4.42 fF to oap and 0.67 fF to oan. So the kick is not an imbalance of the wiring; it is most likely the CMFB's common-mode step turned differential by the OTA at full swing, with less time left to settle because the drawn delay cells move the phase change later. Moving the phase change earlier in the period or taking wiring off the delay cells, a crossing of one track a net with a shield between them, and the phases' timing measured on the extraction are the next steps. In the convert testbench of the clean-clone run of the README the converter returns only codes 0, 512 and 1023 at ss_cold and ss_hot, the sums of twelve equal decisions, which the residue errors above cannot cause, and which points at comparators that are not reset between cycles on the drawn stage there. The reset interlock is measured on the schematic only, so it is the first thing to measure on the extraction. At tt the same run gives 12.3 LSB of INL (code 128 for an input of -371 LSB), which is not traced either. The figures are in the README and in `signoff/pending`.
