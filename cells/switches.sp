@@ -44,16 +44,17 @@ XMP1 x a vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=1.68 nf=1 ad=0.49 as=0.49 pd
 XMP2 y b x vdda sky130_fd_pr__pfet_01v8 L=0.25 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends switches_nor2
 
-.subckt switches_delay a y yb vdda vssa lc=3 lcp=0.55
-* long-channel inverter, about 2.7 ns each way at the default lengths
+.subckt switches_delay a y yb vdda vssa lc=3 lcp=0.55 wo=0.42
+* long-channel inverter, about 2.7 ns each way at the default lengths; wo widens the first
+* restoring inverter where it drives a long track
 XMN m a vssa vssa sky130_fd_pr__nfet_01v8 L={lc} W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP m a vdda vdda sky130_fd_pr__pfet_01v8 L={lcp} W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MOS load, one of each type so the rising and falling ramps see similar capacitance
 XCN vssa m vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCP vdda m vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * restoring stages
-XI1 m y vdda vssa switches_inv
-XI2 y yb vdda vssa switches_inv
+XI1 m y vdda vssa switches_inv wn={wo} wp={2*wo}
+XI2 y yb vdda vssa switches_inv wn={wo} wp={2*wo}
 .ends switches_delay
 
 .subckt switches_drive ctlb gn gp vdda vssa wn=0.84 wp=1.68
@@ -87,25 +88,37 @@ XIB1 bb0 b0 vdda vssa switches_inv
 * the NMOS paths are long: the input, tie and CLS inner-plate switches turn on after that edge
 * has ended. The PMOS paths are short, because on the drawn stage the estimate must start
 * early enough for the comparator reset and the strobe in the middle of its clock.
+* The third sample cell's falling path is the shortest, because at the end of the sample
+* only the bank's DAC switches wait for it (after the bank's res switch has opened at the
+* first tap); with L = 0.55 um it connected the DAC 37 ns into the first estimate at ss_cold.
+* The third cell drives eight gates and the second the direct switch's decode across the
+* network, hence their wider restoring inverters.
 XDS1 s0 s1 sb1 vdda vssa switches_delay lc=6 lcp=0.55
-XDS2 s1 s1x s1xb vdda vssa switches_delay lc=4 lcp=0.55
-XDS3 s1x s2 sb2 vdda vssa switches_delay lc=4 lcp=0.55
+XDS2 s1 s1x s1xb vdda vssa switches_delay lc=4 lcp=0.55 wo=1.26
+XDS3 s1x s2 sb2 vdda vssa switches_delay lc=4 lcp=0.25 wo=1.26
 * The level-shift taps leave the direct switch fully off 4.4 ns before the CLS inner plate
 * meets the OTA output at ff_hot, and let that happen 31 to 36 ns into the level shift at the
 * slow corners of the drawn stage (58 ns with L = 6 um, too late to settle).
 XDL1 l0 l1 lb1 vdda vssa switches_delay lc=1.5 lcp=0.55
 XDL2 l1 l1x l1xb vdda vssa switches_delay lc=3 lcp=0.55
 XDL3 l1x l2 lb2 vdda vssa switches_delay lc=3 lcp=0.55
-* Both edges of bank start an estimate, so the bank cells are short both ways.
-XDB1 b0 b1 bb1 vdda vssa switches_delay lc=2 lcp=0.35
-XDB2 b1 b1x b1xb vdda vssa switches_delay lc=2 lcp=0.35
-XDB3 b1x b2 bb2 vdda vssa switches_delay lc=2 lcp=0.35
-* decode inner switches from prompt and second-tap inputs
+* Both edges of bank start an estimate, so the bank cells are short both ways. The first cell
+* only orders the inner turn-off before the outer one; the two after it are the break-before-
+* make gap between a bank's res and DAC switches (2.8 ns at ff_hot, 4.5 ns at ss_cold on the
+* drawn network), and the NMOS length sets the rising path near the falling one, so the DAC
+* bank connects 18 to 20 ns into the estimate at ss_cold (25 to 27 ns with L = 2 um).
+* Restoring inverters three times the minimum drive the long tap tracks of the drawn network.
+XDB1 b0 b1 bb1 vdda vssa switches_delay lc=0.5 lcp=0.25 wo=1.26
+XDB2 b1 b1x b1xb vdda vssa switches_delay lc=1.2 lcp=0.35 wo=1.26
+XDB3 b1x b2 bb2 vdda vssa switches_delay lc=1.2 lcp=0.35 wo=1.26
+* decode inner switches from prompt and second-tap inputs; the vcm switches turn on at the
+* level shift's second cell, 2 cells after the OTA output switches open, not its third, which
+* closed them 33 ns into the estimate at ss_cold, 9 ns before the strobe
 XGTIE s0 s2 tieb vdda vssa switches_nand2
-XGAVCM bb0 lb0 bb2 lb2 avcmb vdda vssa switches_nand4
+XGAVCM bb0 lb0 bb2 l1xb avcmb vdda vssa switches_nand4
 XGAOA bb0 l0 bb2 l2 aoab vdda vssa switches_nand4
 XGASUM b0 b2 asumb vdda vssa switches_nand2
-XGBVCM b0 lb0 b2 lb2 bvcmb vdda vssa switches_nand4
+XGBVCM b0 lb0 b2 l1xb bvcmb vdda vssa switches_nand4
 XGBOA b0 l0 b2 l2 boab vdda vssa switches_nand4
 XGBSUM bb0 bb2 bsumb vdda vssa switches_nand2
 
@@ -153,7 +166,8 @@ XGBZ2 bb2 sb2 bpb0 bmb0 bzx2 vdda vssa switches_nand4
 XGBZ bzx1 bzx2 bzon vdda vssa switches_nor2
 XIBZ bzon bzb vdda vssa switches_inv
 
-* drive gates, sized to the two switches of each control
+* drive gates, sized to the two switches of each control; the res and DAC drivers are twice
+* the others, because their off ramps on the drawn tracks ate most of the bank gap
 XDRTIE tieb gn_tie gp_tie vdda vssa switches_drive
 XDRAVCM avcmb gn_avcm gp_avcm vdda vssa switches_drive
 XDRAOA aoab gn_aoa gp_aoa vdda vssa switches_drive
@@ -161,14 +175,14 @@ XDRASUM asumb gn_asum gp_asum vdda vssa switches_drive
 XDRBVCM bvcmb gn_bvcm gp_bvcm vdda vssa switches_drive
 XDRBOA boab gn_boa gp_boa vdda vssa switches_drive
 XDRBSUM bsumb gn_bsum gp_bsum vdda vssa switches_drive
-XDRARES aresb gn_ares gp_ares vdda vssa switches_drive
-XDRAP apb gn_ap gp_ap vdda vssa switches_drive
-XDRAM amb gn_am gp_am vdda vssa switches_drive
-XDRAZ azb gn_az gp_az vdda vssa switches_drive
-XDRBRES bresb gn_bres gp_bres vdda vssa switches_drive
-XDRBP bpb gn_bp gp_bp vdda vssa switches_drive
-XDRBM bmb gn_bm gp_bm vdda vssa switches_drive
-XDRBZ bzb gn_bz gp_bz vdda vssa switches_drive
+XDRARES aresb gn_ares gp_ares vdda vssa switches_drive wn=1.68 wp=3.36
+XDRAP apb gn_ap gp_ap vdda vssa switches_drive wn=1.68 wp=3.36
+XDRAM amb gn_am gp_am vdda vssa switches_drive wn=1.68 wp=3.36
+XDRAZ azb gn_az gp_az vdda vssa switches_drive wn=1.68 wp=3.36
+XDRBRES bresb gn_bres gp_bres vdda vssa switches_drive wn=1.68 wp=3.36
+XDRBP bpb gn_bp gp_bp vdda vssa switches_drive wn=1.68 wp=3.36
+XDRBM bmb gn_bm gp_bm vdda vssa switches_drive wn=1.68 wp=3.36
+XDRBZ bzb gn_bz gp_bz vdda vssa switches_drive wn=1.68 wp=3.36
 * input switch gates are about 0.9 pF, so a tapered chain
 XIIN1 inb in1 vdda vssa switches_inv wn=0.84 wp=1.68
 XIIN2 in1 in2 vdda vssa switches_inv wn=2.5 wp=5

@@ -23,11 +23,11 @@ set cell_defs {
     nor2 {{} {a b y} {
         {n y a vssa 0.42 0.15} {n y b vssa 0.42 0.15}
         {p x a vdda 1.68 0.25} {p y b x 1.68 0.25}}}
-    delay {{lc 3 lcp 0.55} {a y yb} {
+    delay {{lc 3 lcp 0.55 wo 0.42} {a y yb} {
         {n m a vssa 0.42 $lc} {p m a vdda 0.42 $lcp}
         {n vssa m vssa 2 2} {p vdda m vdda 2 2}
-        {n y m vssa 0.42 0.15} {p y m vdda 0.84 0.25}
-        {n yb y vssa 0.42 0.15} {p yb y vdda 0.84 0.25}}}
+        {n y m vssa $wo 0.15} {p y m vdda [expr {2*$wo}] 0.25}
+        {n yb y vssa $wo 0.15} {p yb y vdda [expr {2*$wo}] 0.25}}}
     drive {{wn 0.84 wp 1.68} {ctlb gn gp} {
         {n gn ctlb vssa $wn 0.15} {p gn ctlb vdda $wp 0.25}
         {n gp gn vssa $wn 0.15} {p gp gn vdda $wp 0.25}}}
@@ -107,14 +107,14 @@ set drivers {
     {XDRBVCM drive {bvcmb gn_bvcm gp_bvcm} {}}
     {XDRBOA drive {boab gn_boa gp_boa} {}}
     {XDRBSUM drive {bsumb gn_bsum gp_bsum} {}}
-    {XDRARES drive {aresb gn_ares gp_ares} {}}
-    {XDRAP drive {apb gn_ap gp_ap} {}}
-    {XDRAM drive {amb gn_am gp_am} {}}
-    {XDRAZ drive {azb gn_az gp_az} {}}
-    {XDRBRES drive {bresb gn_bres gp_bres} {}}
-    {XDRBP drive {bpb gn_bp gp_bp} {}}
-    {XDRBM drive {bmb gn_bm gp_bm} {}}
-    {XDRBZ drive {bzb gn_bz gp_bz} {}}
+    {XDRARES drive {aresb gn_ares gp_ares} {wn 1.68 wp 3.36}}
+    {XDRAP drive {apb gn_ap gp_ap} {wn 1.68 wp 3.36}}
+    {XDRAM drive {amb gn_am gp_am} {wn 1.68 wp 3.36}}
+    {XDRAZ drive {azb gn_az gp_az} {wn 1.68 wp 3.36}}
+    {XDRBRES drive {bresb gn_bres gp_bres} {wn 1.68 wp 3.36}}
+    {XDRBP drive {bpb gn_bp gp_bp} {wn 1.68 wp 3.36}}
+    {XDRBM drive {bmb gn_bm gp_bm} {wn 1.68 wp 3.36}}
+    {XDRBZ drive {bzb gn_bz gp_bz} {wn 1.68 wp 3.36}}
     {XIIN1 inv {inb in1} {wn 0.84 wp 1.68}}
     {XIIN2 inv {in1 in2} {wn 2.5 wp 5}}
     {XIIN3 inv {in2 gn_in} {wn 8 wp 16}}
@@ -139,19 +139,19 @@ set logic {
     {XIB0 inv {bank bb0} {}}
     {XIB1 inv {bb0 b0} {}}
     {XDS1 delay {s0 s1 sb1} {lc 6 lcp 0.55}}
-    {XDS2 delay {s1 s1x s1xb} {lc 4 lcp 0.55}}
-    {XDS3 delay {s1x s2 sb2} {lc 4 lcp 0.55}}
+    {XDS2 delay {s1 s1x s1xb} {lc 4 lcp 0.55 wo 1.26}}
+    {XDS3 delay {s1x s2 sb2} {lc 4 lcp 0.25 wo 1.26}}
     {XDL1 delay {l0 l1 lb1} {lc 1.5 lcp 0.55}}
     {XDL2 delay {l1 l1x l1xb} {lc 3 lcp 0.55}}
     {XDL3 delay {l1x l2 lb2} {lc 3 lcp 0.55}}
-    {XDB1 delay {b0 b1 bb1} {lc 2 lcp 0.35}}
-    {XDB2 delay {b1 b1x b1xb} {lc 2 lcp 0.35}}
-    {XDB3 delay {b1x b2 bb2} {lc 2 lcp 0.35}}
+    {XDB1 delay {b0 b1 bb1} {lc 0.5 lcp 0.25 wo 1.26}}
+    {XDB2 delay {b1 b1x b1xb} {lc 1.2 lcp 0.35 wo 1.26}}
+    {XDB3 delay {b1x b2 bb2} {lc 1.2 lcp 0.35 wo 1.26}}
     {XGTIE nand2 {s0 s2 tieb} {}}
-    {XGAVCM nand4 {bb0 lb0 bb2 lb2 avcmb} {}}
+    {XGAVCM nand4 {bb0 lb0 bb2 l1xb avcmb} {}}
     {XGAOA nand4 {bb0 l0 bb2 l2 aoab} {}}
     {XGASUM nand2 {b0 b2 asumb} {}}
-    {XGBVCM nand4 {b0 lb0 b2 lb2 bvcmb} {}}
+    {XGBVCM nand4 {b0 lb0 b2 l1xb bvcmb} {}}
     {XGBOA nand4 {b0 l0 b2 l2 boab} {}}
     {XGBSUM nand2 {bb0 bb2 bsumb} {}}
     {XIAPB inv {sela_p apb0} {}}

@@ -58,9 +58,15 @@ Each entry is a failure met while the first converter was built, with its cause 
 
 **Level shift starting 58 ns into its 83 ns clock at ss_hot.** A run of the first residue point at ss_hot on the extraction showed the CLS bank's inner plate meeting the OTA output 58 ns after the level shift began, because the level-shift taps (L = 6 um, about 17 ns a cell drawn) waited out the direct switch's slow off edge many times over. The residue then had 23 ns to settle, read 1.1 % high at ss_hot and came out 8.9 mV off. This is the error that the notes below had put down to the CMFB's phase change. A run with the CMFB refreshed in the sample clocks only gave 7.15 mV (first residue) and 12.0 mV (held copy) at ss_hot against 8.9 and 13.2 mV, and it raised the vcm excursion at ss_cold to 7.76 mV, so that change was not kept. The level-shift cells are now L = 1.5 um (first tap) and 3 um (the other two). The inner plate meets the OTA output 36 ns into the level shift at ss_hot, the direct switch is fully off 4.39 ns before it at ff_hot, and the first residue at ss_hot is 0.34 mV (`signoff sim` of the switches and residue testbenches on the extraction).
 
-**Estimate still settling at the strobe, open.** On the drawn stage the bank chain connects the DAC bank 21.5 ns after the estimate begins at ff_hot and 30 to 37 ns at the slow corners (switches testbench on the drawn network, clean-clone run of the README). The three bank cells take about 6 ns each even at ff_hot, mostly in their minimum restoring inverters driving long tracks, and the bank switches' drivers take several ns more. At tt the residue is then 59 mV from its final value at the strobe, against the budget of 20 mV, and at ss_cold the convert testbench gives codes off by -45 LSB at -371 LSB and +19 LSB at 301 LSB. Faster cells alone would eat the break-before-make gap, which is 3.47 ns at ff_hot between the res and DAC switches of a bank because the res switch's driver turns off slowly. The drivers and the cells have to be sized together, which was not done here.
+**Estimate still settling at the strobe.** On the drawn stage the bank chain connected the DAC bank 21.5 ns after the estimate began at ff_hot and 30 to 37 ns at the slow corners (switches testbench on the drawn network, clean-clone run of 0a2eb63). At tt the residue was then 59 mV from its final value at the strobe, against the budget of 20 mV, and at ss_cold the convert testbench gave codes off by -45 LSB at -371 LSB and +19 LSB at 301 LSB. The gate crossings of the drawn switches testbench showed two causes. The bank cells' NMOS path (L = 2 um), which a rising bank takes, was about three times slower than their PMOS path (L = 0.35 um), so at ff_hot the DAC switch of a rising bank turned on 10 ns after the res switch turned off while a falling bank left only 3.6 ns; and the vcm switches of the inner plates waited for the level shift's third cell, on its slow falling path, and closed 32.6 ns into the estimate at ss_cold, 9 ns before the strobe, with a bank of capacitors as their load. A trial on a branch (exp, commit 34c14b5) widened the cells' restoring inverters and the res drivers and still left 832 for 301 LSB at ss_cold (INL 18.4 LSB), with 2.05 ns of gap at ff_hot.
 
-**Trial of faster bank cells, not merged.** On a separate branch (exp, commit 34c14b5) the three bank cells got restoring inverters three times wider (0.42/0.84 to 1.26/2.52 um) and the res switches' drivers twice the width. In `signoff sim` runs on the extraction the DAC bank then connects 25.8 ns into the estimate at ss_cold (31.4 before) and 31.8 ns at ss_hot (37.2), the smallest break-before-make gap falls to 2.05 ns at ff_hot (3.45 before, limit 2), and the held copy stays at 1.95 mV (tt) and 1.63 mV (ff_hot). The vcm excursion at ss_cold is 4.43 mV, and the first residue and held copy at ss_cold are 0.825 and 6.98 mV, unchanged, because they are set by the late level shift. The convert testbench at ss_hot gives the ideal codes 13, 141, 383, 472, 565, 639, 813 and 1011 (INL 0), and at ss_cold all codes are within 2 LSB except 832 for 301 LSB (INL 18.4 LSB, against 44.3 LSB in the clean-clone run of the README), so the slow corners need still more speed there. It was found too late for a whole clean-clone run, so it is not in the converter, and its 2.05 ns gap leaves no margin at ff_hot.
+Now the first bank cell is short (L = 0.5 / 0.25 um), because it only orders the inner turn-off before the outer one; the two others (L = 1.2 / 0.35 um) make the break-before-make gap; all three have restoring inverters three times the minimum; the res and DAC drivers are twice the width of the others; and the vcm switches turn on at the level shift's second cell. The NMOS length was tried at 0.7 um first, which left 0.85 ns of gap at ss_cold between bres and bm because the DAC switches' off ramps are slow there; the wider DAC drivers and L = 1.2 um give 4.53 ns at ss_cold and 2.83 ns at ff_hot. The DAC bank now connects 18.1 ns (rising bank) and 25.5 ns (falling bank) into the estimate at ss_cold and the vcm switches 24.7 ns, against 25.4, 27.3 and 32.6 ns. The convert testbench gives 13, 141, 383, 472, 565, 638, 813 and 1011 at ss_cold (INL 1 LSB) and the ideal codes at ss_hot (INL 0), against 44.3 and 13 LSB; the vcm excursion at ss_cold is 3.86 mV against 5.40; the first residue and the held copy at ss_cold are 0.820 and 7.05 mV, unchanged (`signoff sim` of the switches, residue and convert testbenches on the extraction).
+
+**DAC connected 37 ns into the first estimate.** A cut residue run at ss_cold on the extraction (inputs 0.21, -0.19 and 0 V) with the bank changes above showed the first estimate after the sample starting late: the input switch opens 18 ns into the clock, the direct switch closes at 27 ns, and bank B's DAC switch only at 38 ns, because it waits for the sample chain's third cell on its falling path (L = 0.55 um). Until then res floats and the DAC bank's own coupling kicks it the wrong way (from 0.21 to 0.30 V while its final value is -0.38 V), so at the strobe at 41.7 ns the residue was about 0.68 V from its final value, and at the end of the estimate still 5.2 mV, which is what the CLS bank then holds. The third sample cell's falling path is now L = 0.25 um, and the second and third cells have restoring inverters three times the minimum (the delay cell's wo now sizes both of them). The DAC closes 29.2 ns into the first estimate at ss_cold and 15.7 ns at ff_hot (37.1 and 19.2 before), the direct switch 24.0 and 13.2 ns (25.5 and 13.7), with 2.90 ns of break-before-make at ff_hot and 4.07 ns at ss_cold. Taking the DAC from the second cell instead left only 1.64 ns between the bank's res switch and its DAC switch at ff_hot. The held copy went from 7.05 to 6.77 mV at ss_cold, from 3.99 to 3.16 mV at ss_hot and from 1.67 to 1.61 mV at ff_hot, but from 1.96 to 2.14 mV at tt; the first residue is unchanged within 0.01 mV (`signoff sim` of the switches and residue testbenches on the extraction).
+
+**Level shift started earlier, not kept.** The CLS inner plate meets the OTA output 22.9 ns into the level shift at ff_hot and 30.6 ns at ss_cold, because it must wait for the direct switch's slow off edge, which starts at the level shift's first cell. A trial turned the direct switch off from the prompt tap (a NAND4 of sb1, lb0, lb1 and s1xb, so that it still turns on after the first cell) and shortened the three level-shift cells to L = 1 um, so that the inner plate met the OTA output at 14.0 ns (ff_hot) and 20.4 ns (ss_cold) with 4.30 ns of gap. The first residue improved, to 0.739 mV at ss_cold (0.820 before) and 0.122 mV at ss_hot (0.310), but the held copy went from 7.05 to 12.17 mV at ss_cold and from 3.99 to 5.97 mV at ss_hot. The prompt turn-off alone, with the cells as before, gave 6.40 mV at ss_hot and the same first residue as before, so the held copy follows the order of the direct switch's edge against the CLS bank's release, as the earlier entries found, and the first residue at ss_cold moves only 0.08 mV with 10 ns more settling. Neither change was kept (`signoff sim` of the residue testbench on the extraction, branches ls and ls3).
+
+**The held copy's pattern at the corners.** The held copy's error, offset removed, changes sign with the second decision: in the ss_cold run of the bank changes above it is +3.0, +5.1 and +7.1 mV for d2 = -1 and -5.9, -6.0 and -2.2 mV for d2 = +1, and it is largest where r1 = -0.38 V with d1 = +1 and d2 = -1 (input +0.21 V) at every corner, also with the sample chain changed (6.77, 3.16, 2.14 and 1.61 mV at ss_cold, ss_hot, tt and ff_hot). At tt the input -0.19 V, with the same r1 and d2 but d1 = 0, gives -0.51 mV against +2.14 mV. A least-squares fit of the six nonzero points to r1 and d2 gives -9.2 mV per unit of d2 and +8.4 mV per volt of r1 at ss_cold, with up to 1.07 mV left over, so the error looks more like a reference step of bank A in the second cycle about 1 % too large than like the OTA's gain at swing alone; the six points all have d2 equal to the sign of r1, though, so the fit cannot tell a step that follows d2 from an error that follows the sign of r1. At ss_hot in the trial above, points with the same r1 and d2 and d1 = +1 or 0 differ by 4.6 mV, so it is not linear in the decisions either. It was not traced further.
 
 ## Testbenches
 
@@ -197,6 +203,28 @@ The stage's own testbench reads only the first residue, so it converts seven inp
 
 
 A cut residue run at tt (the first two points, 2.1 us) took 177 s on the extraction (31,153 iterations, 7,015 time points, 108 s of load time) and 114 s with every parasitic capacitor of the extraction removed (28,687 iterations, 4,895 time points, 75 s of load time), so the capacitors cost about a quarter of each iteration's load (3.5 against 2.6 ms) and add 43 % more time points. The same cut run with ngspice's device bypass (`option bypass=1`) took 148 s, but moved the common mode of res by 18 mV and the differential residue by 0.5 mV, so it is not used. In the clean-clone run of the README one residue run (4.35 us) took about 13 minutes with eight runs sharing the cores; at the cut run's pace it would take about 6 minutes alone.
+
+### Trials of faster settings and the budget
+
+These runs cut the residue testbench of the clean-clone run of 0a2eb63 at tt on the extraction to its warm-up and first input (-0.79 V, 1.36 us, first residue and held copy), each run alone on one core while other runs shared the machine, and compare each setting with the study's settings (trapezoidal, trtol 1, reltol 1e-4, 1 ns largest step).
+
+| Setting | Newton iterations | Time points | First residue change | Held copy change |
+|---|---|---|---|---|
+| Gear, trtol 7, 5 ns (in use) | 18,893 | 4,217 | +0.004 mV | +0.112 mV |
+| trapezoidal, trtol 7 | 10,564 | 2,216 | +0.002 mV | +0.239 mV |
+| trapezoidal, trtol 7, xmu 0.3 | 12,284 | 2,222 | -0.032 mV | +0.822 mV |
+| trapezoidal, trtol 7, xmu 0.2 | 12,766 | 2,310 | -0.047 mV | +1.206 mV |
+| Gear, trtol 12 | 14,909 | 3,051 | +0.005 mV | +0.252 mV |
+| Gear, trtol 7, 10 ns largest step | 19,211 | 4,245 | +0.014 mV | +0.092 mV |
+| study settings | 50,822 | 15,079 | 0 | 0 |
+
+Damping the trapezoidal rule (xmu below 0.5) moves the held copy by up to 1.2 mV and saves less than the plain rule, and Gear at trtol 12 saves 21 % of the iterations but doubles the held copy's change, against a row of 2.3 mV that the held copy misses by 0.35 mV or less at tt. A longer largest step saves nothing. None of them is used.
+
+Eight copies of the same 1.2 us cut run started together took 119 to 143 s of analysis each, against 93 s for one run alone, so eight runs sharing the cores cost about 1.35 times the CPU time of runs made one at a time. In the clean-clone run of 0a2eb63 one residue run at tt took 11.4 ms a Newton iteration (770 s, 67,697 iterations), against 7.6 ms in the eight-copy test and 5.7 ms alone, which suggests that more than eight runs shared the cores during that CI run, so its 578 CPU-minutes may be high by up to about a third.
+
+The warm-up was looked at again but not changed: at time zero the operating point leaves cmc at vcm (0.900 V) where the loop needs 0.642 V at tt, and the OTA output common mode at 0.06 V, which reaches 0.898 V only after ten clocks. An initial condition on cmc would need its settled value at each corner, which the testbench does not know, so it was not run.
+
+Counted alone, the residue testbench takes about 6.4 CPU-minutes a run on the extraction (67,697 iterations at 5.7 ms), so its 30 mismatch samples alone need about 190 CPU-minutes, more than the budget of 150 for the whole sign-off. Each iteration evaluates 883 MOS devices (669 of them in the switch network; netgen counts 640 devices once parallel fingers are merged) and 6,698 capacitors. Meeting the budget needs each run of the drawn stage to be about two and a half times cheaper, which no setting above gives at the held copy's accuracy; fewer devices in the switch network (its decode, delay cells and the parallel fingers of its switches) are the remaining lever and were not tried.
 
 ## Layout
 
