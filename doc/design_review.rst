@@ -134,17 +134,20 @@ Cases from the second review
        0.13 ns early at every corner, so the interlock now waits one delay cell more. On the drawn
        stage the direct switch then turned on after the strobe at the slow corners, so the
        comparators were never reset there; the bench now simulates the drawn switch network and
-       the row ``comparator_reset_width`` holds each reset to at least 2 ns (10.5 ns at worst,
-       ss_cold, and the reset 7.55 ns after the drive at worst, ff_hot, in the run of the
+       the row ``comparator_reset_width`` holds each reset to at least 2 ns (12.0 ns at worst,
+       ss_cold, and the reset 7.65 ns after the drive at worst, ff_hot, in the run of the
        README); ``residue`` bench ``hold_error_mv``.
    * - S2
      - The binding residue row holds on the extracted stage in the mismatch run, but the plan ran
        mismatch on the schematic only. Layout coupling and device mismatch can add up past the
        limit with neither run failing.
      - Risks the residue row
-     - The 30 mismatch samples of the residue bench will run on the extracted ``cls_stage``, with the
-       device mismatch parameters kept in that netlist.
-     - Not built yet. The drawn stage is listed in ``signoff/pending`` with this rule.
+     - The 30 mismatch samples of the residue bench run on the extracted ``cls_stage``, whose
+       devices keep the kit's mismatch parameters.
+     - ``residue`` bench, rows ``residue_error_mismatch`` (0.424 mV at worst, met) and
+       ``hold_error_mismatch`` (2.74 mV at worst, 12 of 30 samples over, in
+       ``signoff/pending``) in the run of the README; the samples' first residues range from
+       0.064 to 0.424 mV.
    * - S3
      - Power-down during a conversion was undefined. A frozen sequencer could resume with discharged
        banks, swallow the next start and mark a meaningless code as valid.
@@ -210,7 +213,7 @@ each line, on the drawn and extracted stage unless a line says schematic.
      - Risks the held copy and DC codes at ``ff_hot``
      - Both halves of every pair that must not conduct together are read against their switched
        node, 10 % of the supply past it, at every corner.
-     - ``switches`` bench and the row ``switch_nonoverlap``, on the drawn switch network: 3.45 ns
+     - ``switches`` bench and the row ``switch_nonoverlap``, on the drawn switch network: 2.90 ns
        at worst (``ff_hot``) in the run of the README.
    * - F5
      - A failed measure in the loop bench's control loop kept the previous network's crossover.
@@ -223,8 +226,12 @@ each line, on the drawn and extracted stage unless a line says schematic.
      - Nothing lands once CI outgrows its limit
      - The cost was profiled, the residue bench cut to seven chosen inputs, the long benches moved
        to Gear integration at trtol 7 after a convergence study, the stage's own bench cut to the
-       first residue, and the two configurations run side by side.
-     - README bench table. The budget of 150 CPU-minutes is not met, see ``signoff/pending``.
+       first residue, and the two configurations run side by side. Damped trapezoidal
+       integration, Gear at trtol 12 and a 10 ns largest step were measured against the study's
+       settings and not used: the longer step saves nothing, and the others move the held copy by
+       0.25 to 1.2 mV.
+     - README bench table; design notes, trials of faster settings and the budget. The budget of
+       150 CPU-minutes is not met, see ``signoff/pending``.
    * - F7
      - The convert bench's integer codes hid any error under half an LSB.
      - Figures overstate accuracy
@@ -252,4 +259,4 @@ each line, on the drawn and extracted stage unless a line says schematic.
      - A unity-gain buffer of 36 uA drives ``vcm``, which carries 45 pF of decoupling and a
        wake-up precharge. The residue bench prints the largest excursion, held by the project's
        row ``vcm_excursion`` (5 mV).
-     - ``residue`` bench at every corner: 2.3 to 3.7 mV on the extraction.
+     - ``residue`` bench at every corner: 2.7 to 4.1 mV on the extraction in the run of the README.

@@ -14,7 +14,7 @@ The testbenches are comparator, switches, startup and loop, which place the bloc
 
 ## Results
 
-These runs predate the change of the switch network's timing for the drawn stage (design notes, Switch network), after which the switches and loop testbenches simulate the drawn switch network. They were not run again after that change, so the figures below are those of the earlier network, with the switches testbench on its schematic.
+These runs predate the changes of the switch network's timing for the drawn stage (design notes, Switch network: the comparator reset, the level shift's start, the estimate's bank taps and the sample chain's DAC tap), after which the switches and loop testbenches simulate the drawn switch network. They were not run again after those changes, so the figures below are those of the earlier network, with the switches testbench on its schematic.
 
 Every row that these testbenches hold is met at every crossing that was run. The comparator figures come from `make crossings` on commit 85cce30. That run started beside the clean-clone sign-off at the lowest priority, and every run other than the comparator's reached its 30-minute time-out, so the switches, startup and loop testbenches were run again with the same configuration once cores were free:
 
