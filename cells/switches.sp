@@ -45,8 +45,8 @@ XMP2 y b x vdda sky130_fd_pr__pfet_01v8 L=0.25 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.
 .ends switches_nor2
 
 .subckt switches_delay a y yb vdda vssa lc=3 lcp=0.55 wo=0.42
-* long-channel inverter, about 2.7 ns each way at the default lengths; wo widens the first
-* restoring inverter where it drives a long track
+* long-channel inverter, about 2.7 ns each way at the default lengths; wo widens both
+* restoring inverters where they drive long tracks
 XMN m a vssa vssa sky130_fd_pr__nfet_01v8 L={lc} W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP m a vdda vdda sky130_fd_pr__pfet_01v8 L={lcp} W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MOS load, one of each type so the rising and falling ramps see similar capacitance
@@ -101,12 +101,14 @@ XDS3 s1x s2 sb2 vdda vssa switches_delay lc=4 lcp=0.25 wo=1.26
 * slow corners of the drawn stage (58 ns with L = 6 um, too late to settle).
 XDL1 l0 l1 lb1 vdda vssa switches_delay lc=1.5 lcp=0.55
 XDL2 l1 l1x l1xb vdda vssa switches_delay lc=3 lcp=0.55
+* lb2 has no load since the vcm switches moved to the second cell; the cell's ports stay as
+* they are for every delay cell
 XDL3 l1x l2 lb2 vdda vssa switches_delay lc=3 lcp=0.55
 * Both edges of bank start an estimate, so the bank cells are short both ways. The first cell
 * only orders the inner turn-off before the outer one; the two after it are the break-before-
-* make gap between a bank's res and DAC switches (2.8 ns at ff_hot, 4.5 ns at ss_cold on the
+* make gap between a bank's res and DAC switches (2.9 ns at ff_hot, 4.1 ns at ss_cold on the
 * drawn network), and the NMOS length sets the rising path near the falling one, so the DAC
-* bank connects 18 to 20 ns into the estimate at ss_cold (25 to 27 ns with L = 2 um).
+* bank connects 18 to 23 ns into the estimate at ss_cold (25 to 27 ns with L = 2 um).
 * Restoring inverters three times the minimum drive the long tap tracks of the drawn network.
 XDB1 b0 b1 bb1 vdda vssa switches_delay lc=0.5 lcp=0.25 wo=1.26
 XDB2 b1 b1x b1xb vdda vssa switches_delay lc=1.2 lcp=0.35 wo=1.26
