@@ -15,9 +15,13 @@ Vinn vin_n 0 {0.5*vdd-0.2}
 .csparam tight={tight}
 
 * A conversion is started and aborted by pd after three comparator strobes, which leave both
-* comparator latches in a defined state. pd is then held high with the clock running.
-Vclk clk 0 pulse(0 {vdd} 10n 1n 1n 40.667n 83.333n)
-Vrst rst_n 0 pwl(0 0 50n 0 51n {vdd})
+* comparator latches in a defined state. pd is then held high, first with the clock running and
+* then with the clock stopped in its low phase, as a hub may leave it.
+* Release reset before the first clock edge, because the control leaves reset on the second edge.
+Vclk_free clk_free 0 pulse(0 {vdd} 10n 1n 1n 40.667n 83.333n)
+Vclk_on clk_on 0 pwl(0 1 3070n 1 3071n 0)
+Bclk clk 0 V = v(clk_free) * v(clk_on)
+Vrst rst_n 0 pwl(0 0 5n 0 6n {vdd})
 Vstart start 0 pwl(0 0 150n 0 151n {vdd} 300n {vdd} 301n 0)
 Vpd pd 0 pwl(0 0 600n 0 601n {vdd})
 
@@ -36,12 +40,21 @@ if tight > 0
   set xtrtol=1
   let tmax = 2n
 end
-tran 1n 3.1u 0 $&tmax
+tran 1n 4.1u 0 $&tmax
 rusage all
 
-* average over twelve clock periods from 1.4 us after pd, once the bias has collapsed
-meas tran supply avg i(Vdd) from=2010.5n to=3010.5n
-let analog = -supply*1e6
+* average over twelve clock periods from 1.4 us after pd, once the bias has collapsed, then
+* over the last 0.8 us with the clock stopped; the row holds the larger
+meas tran supply_running avg i(Vdd) from=2010.5n to=3010.5n
+meas tran supply_stopped avg i(Vdd) from=3300n to=4100n
+let running = -supply_running*1e6
+let stopped = -supply_stopped*1e6
+let analog = running
+if stopped > running
+  let analog = stopped
+end
+echo "analog_running_ua = $&running"
+echo "analog_stopped_ua = $&stopped"
 echo "analog_ua = $&analog"
 .endc
 .end

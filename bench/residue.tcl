@@ -18,13 +18,13 @@ foreach row $rows {
     lappend first_errors $first_error
     lappend hold_errors $hold_error
     if {$vin == 0} {
-        set zero_row [list $first_error $hold_error]
+        set zero_row [list $first_error $hold_error $r2]
     }
 }
 if {$zero_row eq ""} {
     error "residue: no zero input to take the offset from"
 }
-lassign $zero_row first_offset hold_offset
+lassign $zero_row first_offset hold_offset zero_r2
 measure::figure error_mv [expr {1e3 * [measure::max_abs_from $first_errors $first_offset]}]
 measure::figure offset_mv [expr {1e3 * $first_offset}]
 if {$first_only} {
@@ -33,7 +33,18 @@ if {$first_only} {
 puts [format "residue: second-cycle offset %.3f mV" [expr {$hold_offset * 1e3}]]
 measure::figure hold_error_mv [expr {1e3 * [measure::max_abs_from $hold_errors $hold_offset]}]
 
-# Largest vcm excursion from vdda/2 while the points convert
-set vcm_row [lindex [measure::bench_rows residue vcm.dat 2 1] 0]
-lassign $vcm_row above below
+# Held copy's sensitivity to an input step in the level shift, from the zero point's third
+# cycle against its second, both with residues near zero
+set step_row [lindex [measure::bench_rows residue step.dat 3 1] 0]
+lassign $step_row step d3 r3
+if {$step == 0} {
+    error "residue: the input step in step.dat is zero"
+}
+set step_error [expr {$r3 - (2.0 * $zero_r2 - $d3 * $vref)}]
+measure::figure hold_step_mv_per_v [expr {1e3 * ($step_error - $hold_offset) / $step}]
+
+# Largest vcm excursion from vdda/2 while the points convert, with vcm's mean offset beside it
+set vcm_row [lindex [measure::bench_rows residue vcm.dat 3 1] 0]
+lassign $vcm_row above below offset
 measure::figure vcm_excursion_mv [expr {1e3 * max($above, $below)}]
+measure::figure vcm_offset_mv [expr {1e3 * $offset}]

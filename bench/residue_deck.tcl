@@ -238,12 +238,14 @@ proc residue_deck::write {path kind} {
     set vcm_lines ""
     if {$second_cycle} {
         set vcm_lines "
-* largest excursion of vcm from vdda/2 once the points start
+* largest excursion of vcm from vdda/2 once the points start, and its mean offset
 meas tran vcm_high max v(xcore.vcm) from=$converting to=$stop
 meas tran vcm_low min v(xcore.vcm) from=$converting to=$stop
+meas tran vcm_mean avg v(xcore.vcm) from=$converting to=$stop
 let vcm_above = vcm_high - vdd_value / 2
 let vcm_below = vdd_value / 2 - vcm_low
-echo \"\$&vcm_above \$&vcm_below\" > vcm.dat
+let vcm_offset = vcm_mean - vdd_value / 2
+echo \"\$&vcm_above \$&vcm_below \$&vcm_offset\" > vcm.dat
 "
     }
     set deck "$title

@@ -312,7 +312,11 @@ XICMP2 cmp1 comp_clk vdda vssa switches_inv wn=2 wp=4
 * Refresh only in the first half of a sample or level-shift clock, so that the CMFB never
 * switches during an estimate, when the outputs sit up to 0.4 V from vcm.
 * The clock is delayed past the phase inputs, which change just after its rising edge.
-XDCK clk clk_d clk_db vdda vssa switches_delay
+* Stop the clock here in power-down, because a running clock switching the delay cell and the
+* phase gates drew most of the power-down current (4.2 of 4.5 uA at ff_hot). The gate inverts,
+* so the delay cell's outputs are swapped.
+XGCK clk pd clk_gb vdda vssa switches_nor2
+XDCK clk_gb clk_db clk_d vdda vssa switches_delay
 XIPD pd pdb vdda vssa switches_inv
 XGSL s0 l0 slb vdda vssa switches_nor2
 XISL slb sl vdda vssa switches_inv

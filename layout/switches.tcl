@@ -200,7 +200,8 @@ set logic {
     {XGCMP nor2 {reqb pd cmp0} {}}
     {XICMP1 inv {cmp0 cmp1} {wn 0.84 wp 1.68}}
     {XICMP2 inv {cmp1 comp_clk} {wn 2 wp 4}}
-    {XDCK delay {clk clk_d clk_db} {}}
+    {XGCK nor2 {clk pd clk_gb} {}}
+    {XDCK delay {clk_gb clk_db clk_d} {}}
     {XIPD inv {pd pdb} {}}
     {XGSL nor2 {s0 l0 slb} {}}
     {XISL inv {slb sl} {}}

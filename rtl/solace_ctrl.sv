@@ -33,15 +33,26 @@ module solace_ctrl (
   logic signed [13:0] rounded;
   logic decision_p;
   logic decision_m;
+  logic hold_n;
+  logic [1:0] release_sync;
+  logic clear_n;
+
+  // Clear at once on pd, without a clock, and release on the second rising edge after pd falls
+  // A hub may stop the clock through power-down, so pd must not wait for an edge to abort.
+  assign hold_n = rst_n && !pd;
+
+  always_ff @(posedge clk or negedge hold_n) begin
+    if (!hold_n) release_sync <= '0;
+    else         release_sync <= {release_sync[0], 1'b1};
+  end
+
+  assign clear_n = release_sync[1];
 
   // Sequencer
   always_comb begin
     busy_next  = busy;
     count_next = count;
-    if (pd) begin
-      busy_next  = 1'b0;
-      count_next = '0;
-    end else if (busy && count != LAST_CLOCK[4:0]) begin
+    if (busy && count != LAST_CLOCK[4:0]) begin
       count_next = count + 5'd1;
     end else if (start) begin
       busy_next  = 1'b1;
@@ -52,8 +63,8 @@ module solace_ctrl (
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       busy  <= 1'b0;
       count <= '0;
     end else begin
@@ -63,8 +74,8 @@ module solace_ctrl (
   end
 
   // Switch phases, registered so that they change together after the rising edge
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       samp         <= 1'b1;
       lvl          <= 1'b0;
       bank         <= 1'b0;
@@ -78,9 +89,9 @@ module solace_ctrl (
   end
 
   // Estimate strobe at the falling edge in the middle of each estimate clock
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) estimate_strobe <= 1'b0;
-    else        estimate_strobe <= !samp && !lvl && !pd;
+  always_ff @(negedge clk or negedge clear_n) begin
+    if (!clear_n) estimate_strobe <= 1'b0;
+    else          estimate_strobe <= !samp && !lvl;
   end
 
   // Comparators stay latched through the level shift and reset at the next estimate
@@ -91,8 +102,8 @@ module solace_ctrl (
   assign decision_m = !d_lo && !d_hi;
 
   // Load each decision into the bank that holds the residue it was taken on
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       sela_p      <= 1'b0;
       sela_m      <= 1'b0;
       selb_p      <= 1'b0;
@@ -117,18 +128,20 @@ module solace_ctrl (
   // Round D/8 to the nearest code and saturate to 0..1023
   assign rounded = (14'(accumulator) + 14'sd4) >>> 3;
 
+  // The last code stays on data through power-down
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      data  <= 10'd512;
-      valid <= 1'b0;
-    end else if (!pd && busy && count == LAST_CLOCK[4:0]) begin
+      data <= 10'd512;
+    end else if (busy && count == LAST_CLOCK[4:0]) begin
       if (rounded > 14'sd511)       data <= 10'd1023;
       else if (rounded < -14'sd512) data <= 10'd0;
       else                          data <= 10'(rounded + 14'sd512);
-      valid <= 1'b1;
-    end else begin
-      valid <= 1'b0;
     end
+  end
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) valid <= 1'b0;
+    else          valid <= busy && count == LAST_CLOCK[4:0];
   end
 
 endmodule

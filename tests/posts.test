@@ -80,19 +80,41 @@ test convert-garbled-currents {a failed current measurement fails} -body {
 
 # Residue
 test residue-known {offset removed, worst error at the top, hold error at the bottom, vcm below} -body {
-    run_post residue.tcl residue_known.dat residue.dat residue_vcm_known.dat vcm.dat
-} -result {error_mv 0.5 offset_mv 2 hold_error_mv 1.2 vcm_excursion_mv 3.1}
+    run_post residue.tcl residue_known.dat residue.dat residue_vcm_known.dat vcm.dat \
+        residue_step_known.dat step.dat
+} -result {error_mv 0.5 offset_mv 2 hold_error_mv 1.2 hold_step_mv_per_v 7 vcm_excursion_mv 3.1 vcm_offset_mv -0.9}
 
 test residue-vcm-above {the larger excursion is taken when it lies above} -body {
-    run_post residue.tcl residue_known.dat residue.dat residue_vcm_above.dat vcm.dat
-} -result {error_mv 0.5 offset_mv 2 hold_error_mv 1.2 vcm_excursion_mv 4.2}
+    run_post residue.tcl residue_known.dat residue.dat residue_vcm_above.dat vcm.dat \
+        residue_step_known.dat step.dat
+} -result {error_mv 0.5 offset_mv 2 hold_error_mv 1.2 hold_step_mv_per_v 7 vcm_excursion_mv 4.2 vcm_offset_mv 2.1}
+
+test residue-step-negative {a held copy that moves against the step} -body {
+    run_post residue.tcl residue_known.dat residue.dat residue_vcm_known.dat vcm.dat \
+        residue_step_negative.dat step.dat
+} -result {error_mv 0.5 offset_mv 2 hold_error_mv 1.2 hold_step_mv_per_v -7 vcm_excursion_mv 3.1 vcm_offset_mv -0.9}
+
+test residue-step-decided {the third decision's reference step is taken out} -body {
+    run_post residue.tcl residue_known.dat residue.dat residue_vcm_known.dat vcm.dat \
+        residue_step_decided.dat step.dat
+} -result {error_mv 0.5 offset_mv 2 hold_error_mv 1.2 hold_step_mv_per_v 7 vcm_excursion_mv 3.1 vcm_offset_mv -0.9}
+
+test residue-no-step {a missing step record fails} -body {
+    run_post residue.tcl residue_known.dat residue.dat residue_vcm_known.dat vcm.dat
+} -returnCodes error -match glob -result {*missing*step.dat*}
+
+test residue-step-garbled {a step record with a fourth column fails} -body {
+    run_post residue.tcl residue_known.dat residue.dat residue_vcm_known.dat vcm.dat \
+        residue_step_garbled.dat step.dat
+} -returnCodes error -match glob -result {*step.dat*}
 
 test residue-no-vcm {a missing vcm record fails} -body {
-    run_post residue.tcl residue_known.dat residue.dat
+    run_post residue.tcl residue_known.dat residue.dat residue_step_known.dat step.dat
 } -returnCodes error -match glob -result {*missing*vcm.dat*}
 
 test residue-no-zero {no zero input to take the offset from} -body {
-    run_post residue.tcl residue_no_zero.dat residue.dat residue_vcm_known.dat vcm.dat
+    run_post residue.tcl residue_no_zero.dat residue.dat residue_vcm_known.dat vcm.dat \
+        residue_step_known.dat step.dat
 } -returnCodes error -match glob -result {*zero input*}
 
 # Stage, first residue only
@@ -110,12 +132,20 @@ test stage-missing {no data file} -body {
 
 # Wake
 test wake-known {first code three below the settled one} -body {
-    run_post wake.tcl wake_known.dat wake.dat
+    run_post wake.tcl wake_known.dat wake.dat wake_valid_known.dat valid.dat
 } -result {error_lsb 3 settled_drift_lsb 1}
 
 test wake-garbled {a failed measurement} -body {
-    run_post wake.tcl wake_garbled.dat wake.dat
+    run_post wake.tcl wake_garbled.dat wake.dat wake_valid_known.dat valid.dat
 } -returnCodes error -match glob -result {*not a number*}
+
+test wake-aborted-valid {a valid from the conversion that pd aborted fails} -body {
+    run_post wake.tcl wake_known.dat wake.dat wake_valid_aborted.dat valid.dat
+} -returnCodes error -match glob -result {*came before a conversion after the start*}
+
+test wake-no-valid-time {a missing record of the first valid fails} -body {
+    run_post wake.tcl wake_known.dat wake.dat
+} -returnCodes error -match glob -result {*missing*valid.dat*}
 
 # Startup
 test startup-known {vcm 300 ns after release, vbpc 450 ns after the ramp} -body {

@@ -38,8 +38,18 @@ module cosim_sum_tb;
     else if (!out[1]) residue = 2.0 * residue - (out[5] ? 0.8 : (out[6] ? -0.8 : 0.0));
   end
 
+  // Stop a run that hangs waiting for valid
+  initial begin
+    #1_000_000;
+    $display("cosim_sum: timed out, %0d passed, %0d failed", passed, failed + 1);
+    $finish;
+  end
+
   initial begin
     #100 rst_n = 1'b1;
+
+    // Leave the control its two clock edges to come out of reset
+    repeat (2) @(posedge clk);
 
     // Convert each input and check the sum against the input and against the code
     for (index = 0; index < 8; index = index + 1) begin

@@ -21,7 +21,11 @@ module pd_abort_tb;
 
   solace_ctrl control (.*);
 
-  always #41.667 clk = ~clk;
+  logic clock_on = 1'b1;
+  integer valid_count;
+  integer unknown_outputs = 0;
+
+  always #41.667 if (clock_on) clk = ~clk;
 
   // Behavioural stage: ideal comparators and residue updates in the control's timing
   always @(posedge cclk) begin
@@ -38,6 +42,14 @@ module pd_abort_tb;
 
   // Count every valid that is not the answer to a start after release
   always @(posedge valid) if (pd) stray_valid = stray_valid + 1;
+  always @(posedge valid) valid_count = valid_count + 1;
+
+  // Stop a run that hangs waiting for valid
+  initial begin
+    #1_000_000;
+    $display("pd_abort: timed out, %0d passed, %0d failed", passed, failed + 1);
+    $finish;
+  end
 
   initial begin
     vin = 0.3 + 1e-4;
@@ -64,6 +76,41 @@ module pd_abort_tb;
         $display("pd_abort: pd at clock %0d gave code %0d, expected 704", clock, data);
       end
       repeat (30) @(posedge clk);
+    end
+
+    // Stop the clock with pd in the low phase of clock 4, release both 5 us later, and start
+    // a new conversion of -0.5 V 1 us after that
+    @(negedge clk) start = 1'b1;
+    @(posedge clk);
+    @(negedge clk) start = 1'b0;
+    repeat (4) @(posedge clk);
+    @(negedge clk);
+    #10 pd = 1'b1;
+    clock_on = 1'b0;
+    valid_count = 0;
+    #100;
+    if ($isunknown({samp, lvl, bank, sela_p, sela_m, selb_p, selb_m, cclk, valid, data}))
+      unknown_outputs = unknown_outputs + 1;
+    if ({samp, lvl, bank, sela_p, sela_m, selb_p, selb_m, cclk, valid} !== 9'b100000000) begin
+      failed = failed + 1;
+      $display("pd_abort: outputs not in their power-down state with the clock stopped");
+    end
+    #4900 pd = 1'b0;
+    clock_on = 1'b1;
+    #1000 vin = -0.5 + 1e-4;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    repeat (60) @(posedge clk);
+    if (valid_count == 1 && data === 10'd192) begin
+      passed = passed + 1;
+    end else begin
+      failed = failed + 1;
+      $display("pd_abort: clock stopped with pd gave %0d valid pulses and code %0d, expected one and 192",
+               valid_count, data);
+    end
+    if (unknown_outputs != 0) begin
+      failed = failed + 1;
+      $display("pd_abort: unknown outputs with the clock stopped in power-down");
     end
 
     if (stray_valid != 0) begin
