@@ -2,26 +2,26 @@
 
 # Devices as in cells/cmfb.sp: name, type, drain, gate, source, W, L, fingers, half
 set cmfb_devices {
-    Miap  p pha_b ph_a  vdda 1   0.15 1 c
-    Mian  n pha_b ph_a  vssa 0.5 0.15 1 c
-    Mirp  p phr_b ph_r  vdda 1   0.15 1 c
-    Mirn  n phr_b ph_r  vssa 0.5 0.15 1 c
-    Mrvpn n rtp   ph_r  vcm  1   0.15 1 p
-    Mrvpp p rtp   phr_b vcm  1   0.15 1 p
-    Mrbpn n rbp   ph_r  vbcm 1   0.15 1 p
-    Mrbpp p rbp   phr_b vbcm 1   0.15 1 p
-    Mrvnn n rtn   ph_r  vcm  1   0.15 1 n
-    Mrvnp p rtn   phr_b vcm  1   0.15 1 n
-    Mrbnn n rbn   ph_r  vbcm 1   0.15 1 n
-    Mrbnp p rbn   phr_b vbcm 1   0.15 1 n
-    Maopn n rtp   ph_a  outp 1   0.15 1 p
-    Maopp p rtp   pha_b outp 1   0.15 1 p
-    Macpn n rbp   ph_a  cmc  1   0.15 1 p
-    Macpp p rbp   pha_b cmc  1   0.15 1 p
-    Maonn n rtn   ph_a  outn 1   0.15 1 n
-    Maonp p rtn   pha_b outn 1   0.15 1 n
-    Macnn n rbn   ph_a  cmc  1   0.15 1 n
-    Macnp p rbn   pha_b cmc  1   0.15 1 n
+    Miap  p  pha_b ph_a  vdda 1   0.15 1 c
+    Mian  n  pha_b ph_a  vssa 0.5 0.15 1 c
+    Mirp  p  phr_b ph_r  vdda 1   0.15 1 c
+    Mirn  n  phr_b ph_r  vssa 0.5 0.15 1 c
+    Mrvpn nl rtp   ph_r  vcm  1   0.15 1 p
+    Mrvpp pl rtp   phr_b vcm  2   0.35 1 p
+    Mrbpn nl rbp   ph_r  vbcm 1   0.15 1 p
+    Mrbpp pl rbp   phr_b vbcm 2   0.35 1 p
+    Mrvnn nl rtn   ph_r  vcm  1   0.15 1 n
+    Mrvnp pl rtn   phr_b vcm  2   0.35 1 n
+    Mrbnn nl rbn   ph_r  vbcm 1   0.15 1 n
+    Mrbnp pl rbn   phr_b vbcm 2   0.35 1 n
+    Maopn nl rtp   ph_a  outp 1   0.15 1 p
+    Maopp pl rtp   pha_b outp 2   0.35 1 p
+    Macpn nl rbp   ph_a  cmc  1   0.15 1 p
+    Macpp pl rbp   pha_b cmc  2   0.35 1 p
+    Maonn nl rtn   ph_a  outn 1   0.15 1 n
+    Maonp pl rtn   pha_b outn 2   0.35 1 n
+    Macnn nl rbn   ph_a  cmc  1   0.15 1 n
+    Macnp pl rbn   pha_b cmc  2   0.35 1 n
 }
 
 # Capacitors from the left: name, top plate, bottom plate, W, L, mirrored. The MIM top plate
@@ -132,8 +132,10 @@ foreach {net level} $cmfb_cap_wires {
         set side [expr {$column < 0 ? -1 : 1}]
         lassign [dict get $terminals "$one $side"] t1 t2 t3 t4 kind
         set xr [middle [list $t1 $t2]]
-        # Reach a plate on its part beyond the column, since columns further in rise higher.
-        if {$kind eq "plate" && $side * $xr > $side * $column - 1000} {
+        # Reach a plate on its part beyond the column wherever it has one, since columns further in
+        # rise as high.
+        set outer [expr {$side < 0 ? $t1 + 400 : $t2 - 400}]
+        if {$kind eq "plate" && ($side * $xr > $side * $column - 1000 || $side * $outer >= $side * $column + 1000)} {
             set xr [expr {$side < 0 ? max($t1 + 400, $column - 1000) : min($t2 - 400, $column + 1000)}]
         }
         rect metal3 [expr {$column - 200}] $by2 [expr {$column + 200}] [expr {$y + 200}]

@@ -18,7 +18,12 @@ set region_gap 1000
 set zone_gap 1000
 set edge_margin 600
 
-set mos_models {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8}
+set mos_models {
+    n  sky130_fd_pr__nfet_01v8
+    p  sky130_fd_pr__pfet_01v8
+    nl sky130_fd_pr__nfet_01v8_lvt
+    pl sky130_fd_pr__pfet_01v8_lvt
+}
 
 proc middle {pair} {
     return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2}]
@@ -44,7 +49,7 @@ proc unit_cell {type w l nf} {
     set cell [device [dict get $mos_models $type] w $w l $l nf $nf guard 0 topc 1 botc 0]
     set edit [cellname list self]
     load $cell
-    set record [dict create cell $cell diff [paint_bbox ndiff,pdiff,nfet,pfet] pc [paint_bbox pc] \
+    set record [dict create cell $cell diff [paint_bbox ndiff,pdiff,nfet,pfet,nfetlvt,pfetlvt] pc [paint_bbox pc] \
         contact [paint_bbox ndc,pdc]]
     load $edit
     dict set unit_cells $key $record
