@@ -35,10 +35,10 @@ X_cmfb_old_bottom a_cmfb_old_bottom b_cmfb_old_bottom vdda 0 cond_svt wn=1 wp=1
 * CMFB, low-Vt pairs as in cells/cmfb.sp
 Ba_cmfb_top a_cmfb_top 0 V={vdd/2-0.4}+0.8*v(s)
 Vd_cmfb_top b_cmfb_top a_cmfb_top {dv}
-X_cmfb_top a_cmfb_top b_cmfb_top vdda 0 cond_lvt wn=1 wp=2
+X_cmfb_top a_cmfb_top b_cmfb_top vdda 0 cond_lvt wn=1 wp=4
 Ba_cmfb_bottom a_cmfb_bottom 0 V=v(vbcm)-0.1+0.2*v(s)
 Vd_cmfb_bottom b_cmfb_bottom a_cmfb_bottom {dv}
-X_cmfb_bottom a_cmfb_bottom b_cmfb_bottom vdda 0 cond_lvt wn=1 wp=2
+X_cmfb_bottom a_cmfb_bottom b_cmfb_bottom vdda 0 cond_lvt wn=1 wp=4
 
 * input switch over 0.455 to 1.255 V
 Ba_input a_input 0 V=0.455+0.8*v(s)
