@@ -9,10 +9,12 @@ namespace eval residue_deck {
     variable edge 0.2e-9
     variable vref 0.8
 
-    # A new input lands this long after samp rises, once the input switch has closed at every
-    # corner, and must be settled this long before the first decision strobes on it.
-    variable input_delay 20e-9
+    # The input switch closes up to 45 ns after samp rises on the drawn network (ss_cold), so
+    # an input may change only from the switch_open mark after samp rises to the track margin
+    # before samp falls. A new input lands at input_delay.
+    variable switch_open 50e-9
     variable track_margin 20e-9
+    variable input_delay 55e-9
 
     # Ends, both sides of the two decision thresholds, and zero. The ends and the inner sides
     # of the thresholds give the largest first residues (+-0.78 and +-0.38 V), where the held
@@ -83,22 +85,29 @@ proc residue_deck::pwl_points {text name} {
     error "residue_deck: no PWL source $name in the deck"
 }
 
-# Return every input breakpoint that falls outside a sample window, where the stage tracks
-# its input: from samp rising to the track margin before the first decision strobes. The one
-# time that the deck declares as its level-shift step is let through.
+# Return every input breakpoint that falls outside a sample window, where the input switch is
+# closed: from the switch_open mark after samp rises to the track margin before it falls. The
+# one time that the deck declares as its level-shift step is let through.
 proc residue_deck::misplaced_inputs {text} {
-    variable period
+    variable switch_open
     variable track_margin
     variable edge
 
-    set windows {}
+    set edges {}
     set samp [pwl_points $text Vsamp]
     if {[lindex $samp 1] eq "{vdd*1}"} {
-        lappend windows 0 [expr {$period - $track_margin}]
+        lappend edges rise [expr {-$switch_open}]
     }
     foreach {time before after_time after} [lrange $samp 2 end] {
-        if {$after eq "{vdd*1}"} {
-            lappend windows $time [expr {$time + $period - $track_margin}]
+        lappend edges [expr {$after eq "{vdd*1}" ? "rise" : "fall"}] $time
+    }
+    set windows {}
+    foreach {kind time} $edges {
+        if {$kind eq "rise"} {
+            set start [expr {$time + $switch_open}]
+        } elseif {[info exists start]} {
+            lappend windows $start [expr {$time - $track_margin}]
+            unset start
         }
     }
 

@@ -50,12 +50,13 @@ XMpd4 vbpc pdb vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29
 XMpd6 vcm pd vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcm reference, 2 x 100 kOhm, and its filter to both rails
-* Switches of about 200 ohm, so that their difference moves the tap by well under 1 mV. The
-* filter is small, because the reference must be up within 1 us of power-down release.
-XMdt dt pd vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* Switches of about 50 ohm. At 200 ohm the PMOS exceeded the NMOS by about 130 ohm and held the
+* tap 0.4 to 0.7 mV under half the supply at every corner. The filter is small, because the
+* reference must be up within 1 us of power-down release.
+XMdt dt pd vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=8 ad=10.15 as=13.05 pd=82.32 ps=105.9
 XR3 dt vref vssa sky130_fd_pr__res_high_po_0p35 l=100
 XR4 vref db vssa sky130_fd_pr__res_high_po_0p35 l=100
-XMdb db pdb vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMdb db pdb vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=27.16 ps=40.74
 XC1 vref vssa sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC2 vdda vref sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 

@@ -53,11 +53,11 @@ test deck-step-declared-elsewhere {a declared step at another time lets nothing 
     residue_deck::misplaced_inputs [read_text [file join $cases residue_step_declared_elsewhere.sp]]
 } -match glob -result {2.76149e-06 2.76169e-06}
 
-test deck-late-input {the generator refuses to write a deck whose input lands after the track window} -setup {
+test deck-early-input {the generator refuses to write a deck whose input lands before the input switch closes} -setup {
     set saved $residue_deck::input_delay
-    set residue_deck::input_delay 70e-9
+    set residue_deck::input_delay 30e-9
 } -body {
-    residue_deck::write [makeFile "" residue_late.sp] ""
+    residue_deck::write [makeFile "" residue_early.sp] ""
 } -cleanup {
     set residue_deck::input_delay $saved
 } -returnCodes error -match glob -result {*outside a sample window*}

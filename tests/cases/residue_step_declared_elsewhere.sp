@@ -3,13 +3,13 @@ SOLACE residue bench, level-shift step declared at another time
 * Only the input and samp sources are kept.
 * input step in a level shift at 2.77149e-06
 Vinp vin_p 0 pwl(0 {0.5*vdd+0.5*(-0.79)}
-+ 1.36483e-06 {0.5*vdd+0.5*(-0.79)} 1.36503e-06 {0.5*vdd+0.5*(-0.21)}
-+ 1.86483e-06 {0.5*vdd+0.5*(-0.21)} 1.86503e-06 {0.5*vdd+0.5*(-0.19)}
-+ 2.36482e-06 {0.5*vdd+0.5*(-0.19)} 2.36502e-06 {0.5*vdd+0.5*(0)}
++ 1.39983e-06 {0.5*vdd+0.5*(-0.79)} 1.40003e-06 {0.5*vdd+0.5*(-0.21)}
++ 1.89983e-06 {0.5*vdd+0.5*(-0.21)} 1.90003e-06 {0.5*vdd+0.5*(-0.19)}
++ 2.39982e-06 {0.5*vdd+0.5*(-0.19)} 2.40002e-06 {0.5*vdd+0.5*(0)}
 + 2.76149e-06 {0.5*vdd+0.5*(0)} 2.76169e-06 {0.5*vdd+0.5*(0.4)}
-+ 3.03149e-06 {0.5*vdd+0.5*(0.4)} 3.03169e-06 {0.5*vdd+0.5*(0.19)}
-+ 3.53149e-06 {0.5*vdd+0.5*(0.19)} 3.53169e-06 {0.5*vdd+0.5*(0.21)}
-+ 4.03148e-06 {0.5*vdd+0.5*(0.21)} 4.03168e-06 {0.5*vdd+0.5*(0.79)}
++ 3.06649e-06 {0.5*vdd+0.5*(0.4)} 3.06669e-06 {0.5*vdd+0.5*(0.19)}
++ 3.56649e-06 {0.5*vdd+0.5*(0.19)} 3.56669e-06 {0.5*vdd+0.5*(0.21)}
++ 4.06648e-06 {0.5*vdd+0.5*(0.21)} 4.06668e-06 {0.5*vdd+0.5*(0.79)}
 + )
 Vsamp samp 0 pwl(0 {vdd*1}
 + 1.01150e-06 {vdd*1} 1.01170e-06 {vdd*0}
