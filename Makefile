@@ -5,7 +5,7 @@ SOURCES := rtl/solace_ctrl.sv bench/cosim/solace_ctrl_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_DIR := $(BUILD)/signoff/solace.sim.convert/spec/convert/tt
 
-.PHONY: all cosim decks layout plot demo crossings test unit signoff clean
+.PHONY: all cosim decks layout plot demo crossings conductance test unit signoff clean
 
 all: cosim decks layout
 
@@ -61,6 +61,11 @@ CROSSING_BENCHES := comparator switches startup loop residue
 crossings: all
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1; status=$$?; cat $(BUILD)/crossings.log; exit $$status
+
+# Worst on-conductance of every switch near mid-rail at the sign-off corners, outside CI
+conductance: all
+	signoff sim bench/conductance.toml switch_conductance --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
+	    --out $(BUILD)/conductance
 
 # Unit tests of the measurements and the control, then the whole sign-off
 test: unit signoff

@@ -156,7 +156,8 @@ Cases from the second review
        ``start`` after release begins a fresh conversion.
      - ``tests/rtl/pd_abort_tb.sv`` (Icarus, run by ``make unit``) raises ``pd`` at each of the 24
        clocks of a conversion, releases it, starts 1 us later and checks the code and that no stray
-       ``valid`` appears. The full logic bench is not built yet.
+       ``valid`` appears. With the clock stopped in power-down the abort needed the asynchronous
+       clear of G4. The full logic bench is not built yet.
 
 Findings on the first cut
 -------------------------
@@ -260,3 +261,70 @@ each line, on the drawn and extracted stage unless a line says schematic.
        wake-up precharge. The residue bench prints the largest excursion, held by the project's
        row ``vcm_excursion`` (5 mV).
      - ``residue`` bench at every corner: 2.7 to 4.1 mV on the extraction in the run of the README.
+
+Findings on the drawn stage
+---------------------------
+
+The converter with the drawn and extracted stage was reviewed from its netlists, testbenches and
+post scripts, the data of a clean-clone sign-off run, single-device runs of one switch on the
+kit's corner models, Icarus runs of the control and transistor runs of the power-down testbench
+with the clock stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The residue testbench changed its input as the first level shift started, while ``res`` was
+       held only through the CLS bank. The off input switch couples ``vinp`` to ``resp`` by
+       30.5 fF, every step was upward, and a term of 6 to 8 mV per volt of step made most of the
+       held-copy figure and the pattern that had been read as the circuit's.
+     - Held-copy rows misread, model parameters wrong
+     - The generator changes the input only while the input switch is closed, from 50 ns after
+       ``samp`` rises to 20 ns before it falls, and refuses to write a deck that does otherwise.
+       The coupling is measured rather than cancelled: the zero point runs a third cycle with a
+       0.4 V input step at the start of its second level shift, printed as
+       ``residue.hold_step_mv_per_v`` for the model.
+     - ``tests/residue_deck.test``, with a deck stepped in the level shift that must fail and a
+       step declared at the wrong time; ``residue`` bench at every corner and in 30 samples.
+   * - G2
+     - The CMFB's refresh and amplify switches were standard-Vt 1/0.15 um pairs. At ``ss_cold``
+       they conduct 2.2 uS near 0.93 V, and the refresh left the top plates 94 mV from ``vcm``
+       after an estimate at r1 = ±0.78 V, which returned to the OTA output before the residue
+       was read.
+     - First residue at ``ss_cold``, both configurations
+     - Low-Vt pairs (NMOS 1/0.15, PMOS 4/0.35 um), alike on both sides and drawn mirrored, at
+       least 161 uS at ``ss_cold``. Every other switch near mid-rail was checked by a
+       conductance sweep (design notes, CMFB refresh). The reference divider's power-down
+       switches were widened as well, because the excursion of ``vcm`` rose once the refresh
+       worked.
+     - Cut residue run at ``ss_cold`` with the CMFB nodes saved; ``bench/switch_conductance.sp``
+       at the four corners (outside CI); ``residue`` and ``stage`` benches at every corner.
+   * - G3
+     - The crossing runs predated the switch network's last changes, and the residue bench had
+       never run at a crossing.
+     - Corners unproven at the specification's range ends
+     - The crossings were run again on this tree, the residue bench on the extraction included.
+     - ``make crossings``, ``doc/crossings.md``.
+   * - G4
+     - ``pd`` reached the control only through flops clocked by ``clk``. With the clock stopped
+       in power-down, a conversion froze, the next start was swallowed and the only ``valid``
+       carried the aborted code.
+     - Breaks the abort on power-down and the wake row for a hub that stops its clock
+     - ``pd`` clears the sequencer, phases, selects, strobes and ``valid`` asynchronously, and the
+       clear is released on the second rising edge after ``pd`` and ``rst_n`` are inactive.
+     - ``tests/rtl/pd_abort_tb.sv`` with the clock stopped through power-down (one ``valid``,
+       code 192); ``wake`` bench, which aborts a conversion at clock 4 with the clock stopped and
+       fails a run whose first ``valid`` comes too early.
+   * - G5
+     - About 4.2 of the 4.48 uA of power-down current at ``ff_hot`` was the running clock
+       switching the switch network's clock delay cell and the CMFB phase gates.
+     - Power-down row at risk at the next layout pass
+     - A NOR gate with ``pd`` stops the clock where it enters the switch network.
+     - ``powerdown`` bench, which prints the current with the clock running and stopped; the row
+       holds the larger.

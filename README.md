@@ -66,7 +66,7 @@ make test
 
 CI runs `.ci/run`, which builds everything from source with `make` and then runs `make test`. The two configurations run side by side, and each prints its log when it ends.
 
-`make layout` draws the CLS stage with Magic and writes its GDS under `build/layout/`. `make plot` redraws the picture below (it needs ImageMagick), and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges, outside CI (`doc/crossings.md`).
+`make layout` draws the CLS stage with Magic and writes its GDS under `build/layout/`. `make plot` redraws the picture below (it needs ImageMagick), `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges, outside CI (`doc/crossings.md`), and `make conductance` sweeps every switch that meets a node near mid-rail over its range at the four corners and prints its worst on-conductance (design notes, CMFB refresh).
 
 ## Layout
 

@@ -6,6 +6,8 @@ Each entry is a failure met while the first converter was built, with its cause 
 
 **Over-range input coded as 0.** An input above full scale gave twelve decisions of +1, and the sum D = 4095 plus the rounding constant 4 overflowed the 13-bit signed accumulator, so the code wrapped to 0 instead of saturating at 1023. The rounding is now done in 14 bits. Found by a behavioural Icarus sweep of the control over 81 inputs from -520 to +520 LSB.
 
+**Power-down held by a stopped clock.** `pd` reached the sequencer only through the next-state logic of flops clocked by `clk`, and only `rst_n` cleared them at once. A hub that stops its clock with `pd` therefore froze a conversion. In an Icarus run with `pd` raised and the clock stopped in the low phase of clock 4, both released 5 us later and a start of -0.5 V 1 us after that, the only `valid` carried 704, the aborted code, where 192 was due. `pd` and `rst_n` now clear the sequencer, the phases, the selects, the strobes and `valid` asynchronously, and the clear is released on the second rising clock edge after both are inactive, so that no flop leaves reset near a clock edge. The last code stays on `data`. A `start` inside those two clocks is not seen. `tests/rtl/pd_abort_tb.sv` now runs that case and gives one `valid` with 192, and the wake testbench aborts a conversion the same way on transistors.
+
 ## OTA, CMFB and bias
 
 **Low gain from the folding sources.** The folding node sat at 1.59 V, leaving the PMOS sources at 0.21 V and the gain at 61 to 67 dB. The PMOS cascode bias was lowered to 0.345 V (its diode made longer), both cascodes went to L = 1 and the output branch current was cut from 98 to 60 uA.
@@ -23,6 +25,23 @@ Each entry is a failure met while the first converter was built, with its cause 
 **vcm moved by 46 to 57 mV.** vcm came from a 50 kohm divider with 1.4 pF, which settles in 70 ns, and every plate that meets it kicks it. A unity-gain buffer of 36 uA now drives vcm, which carries 45 pF of MOS decoupling at L = 5 um, and a precharge, which runs only while vcm sits well below the divider, lifts the decoupling at wake-up. The largest excursion during conversion is now 2.3 to 3.7 mV over the corners on the drawn stage (residue bench in the clean-clone run of the README). In the 30 mismatch samples it reaches 8.0 mV. The row is held at the corners only, and whether the buffer's offset or a larger kick sets the figure in those samples was not separated.
 
 **Start-up window against the new bias current.** The vcm buffer raised the bias supply current from 40 to 75 uA, so the start-up bench's current window read every run as unsettled. Its design value is now 75 uA. The resistor corners and the temperature move the working current from 26 % below it at ss_cold to 34 % above it at ff_hot, so the window is ±50 %, which still fails the bias with its start-up pulls removed (under 15 %).
+
+**CMFB refresh left 94 mV at ss_cold.** The refresh and amplify switches of the CMFB were standard-Vt 1/0.15 um pairs with their gates on the rails, switching nodes near vcm. At ss_cold (vcm 0.855 V) such a pair conducts 2.2 uS at its worst point near 0.93 V, against 55 uS at tt (`bench/switch_conductance.sp`). A cut residue run at ss_cold on the extraction (inputs -0.79, 0 and 0.79 V, CMFB nodes saved) showed it: in the 31 ns refresh of each level shift after an estimate at r1 = -0.78 V the top plates went from -405 and +402 mV to -44 and +94 mV from vcm, and the mirror image at +0.78 V, so the refresh capacitors returned a differential error with the sign of r1 to the OTA output in the last 30 ns before the residue is read. The first residue at ss_cold had that shape (-0.89 and +0.75 mV at the ends). The eight switches are now low-Vt pairs, NMOS 1/0.15 um and PMOS 4/0.35 um, alike on both sides and drawn mirrored. They conduct at least 161 uS at ss_cold over vcm ± 0.4 V and 221 uS over vbcm ± 0.1 V, and a block run at ss_cold leaves the plates 0.01 mV from vcm after the refresh (105 mV before). The PMOS width was chosen from residue runs on the extraction at 1, 2 and 4 um, where the held copy at ff_hot was 2.68, 2.05 and 1.67 mV. On the repaired residue testbench the first residue at ss_cold went from 0.864 to 0.123 mV and the held copy from 4.87 to 0.89 mV (`signoff sim` of the residue testbench on the extraction, runs of this tree).
+
+Every other switch whose channel meets a node near mid-rail was checked the same way, with the gates on the rails and the node swept over its range (`bench/switch_conductance.sp`, run through `bench/conductance.toml`). The worst conductance is at ss_cold for every one of them:
+
+| Switch | W/L (um), NMOS/PMOS | Range | Worst at ss_cold | At |
+|---|---|---|---|---|
+| input | 40/140 | 0.455 to 1.255 V | 7,946 uS (126 ohm) | 0.92 V |
+| tie, summing-node, inner and outer vcm | 8/10 | vcm ± 0.1 V | 675 uS | 0.96 V |
+| oa to inner plate (aoa, boa) | 8/10 | vcm ± 0.4 V | 673 uS | 0.96 V |
+| res, direct, DAC | 5/14 | vcm ± 0.4 V (DAC ± 0.2 V) | 801 uS | 0.92 V |
+| CMFB top plate (new) | 1/4 low-Vt | vcm ± 0.4 V | 161 uS | 0.87 V |
+| CMFB bottom plate (new) | 1/4 low-Vt | vbcm ± 0.1 V | 221 uS | 0.79 V |
+
+The stage's switches are all low-Vt and within the 2 kohm of the switch budget. The bias block and the comparators have no switch whose channel sits near mid-rail during conversion. The one device on vcm there, the power-down pull, is off.
+
+**vcm excursion of 5.9 mV at ss_cold once the CMFB was mended.** With the new CMFB the residue testbench gave 5.88 mV at ss_cold, against 4.15 mV before. Three things added up. The broken refresh had fed the output common mode, 10 to 40 mV high, into vcm each cycle and lifted it by 1 to 3 mV, which hid the rest. vcm rested 1.3 mV low at ss_cold, of which 0.7 mV came from the reference divider, whose PMOS power-down switch exceeded the NMOS one by about 130 ohm (the tap sat 0.4 to 0.7 mV low at every corner), and 0.7 mV from the buffer's own systematic offset. The largest dip, 4.2 mV for a few nanoseconds, came when the input switch closed on a res 1 V away from the input, because the testbench's input had changed before the switch closed (next entry) and bank A, on res and vcm in the sample, passed the common-mode part of that jump to vcm. The divider's switches are now four times wider, which leaves the tap 0.09 to 0.17 mV low, and the testbench changes its input after the input switch has closed. The excursion is now 2.14, 3.50, 2.54 and 3.92 mV at tt, ss_cold, ss_hot and ff_hot. The buffer's own offset still moves from -0.66 mV at ss_cold to +1.35 mV at ff_hot with temperature, and the +1.16 mV mean at ff_hot is most of that corner's figure; it was left as it is.
 
 ## Comparator
 
@@ -68,6 +87,8 @@ Now the first bank cell is short (L = 0.5 / 0.25 um), because it only orders the
 
 **The held copy's pattern at the corners.** The held copy's error, offset removed, changes sign with the second decision: in the ss_cold run of the bank changes above it is +3.0, +5.1 and +7.1 mV for d2 = -1 and -5.9, -6.0 and -2.2 mV for d2 = +1, and it is largest where r1 = -0.38 V with d1 = +1 and d2 = -1 (input +0.21 V) at every corner, also with the sample chain changed (6.77, 3.16, 2.14 and 1.61 mV at ss_cold, ss_hot, tt and ff_hot). At tt the input -0.19 V, with the same r1 and d2 but d1 = 0, gives -0.51 mV against +2.14 mV. A least-squares fit of the six nonzero points to r1 and d2 gives -9.2 mV per unit of d2 and +8.4 mV per volt of r1 at ss_cold, with up to 1.07 mV left over, so the error looks more like a reference step of bank A in the second cycle about 1 % too large than like the OTA's gain at swing alone; the six points all have d2 equal to the sign of r1, though, so the fit cannot tell a step that follows d2 from an error that follows the sign of r1. At ss_hot in the trial above, points with the same r1 and d2 and d1 = +1 or 0 differ by 4.6 mV, so it is not linear in the decisions either. In the cut run at ss_cold with the bank changes (inputs 0.21 and -0.19 V, both r1 = -0.381 V and d2 = -1, d1 = +1 and 0), the OTA output ended the first level shift at -5.51 and -5.41 mV, so the CLS bank took nearly the same error from the first cycle in both, while their held copies differ by about 2 mV in the full run; the part that depends on d1 therefore arises in the second cycle, where bank B leaves its DAC level to become the CLS bank. It was not traced further.
 
+**Power-down current of 4.5 uA at ff_hot from the running clock.** Of the 4.48 uA that the powerdown testbench read at ff_hot, about 4.2 uA was the clock switching the switch network's clock delay cell and the CMFB phase gates on vdda. A NOR gate with `pd` now stops the clock where it enters the network, ahead of the delay cell, whose outputs are swapped for the gate's inversion. The testbench now reads 0.33 uA with the clock running and 0.27 uA with it stopped at ff_hot (`signoff sim` of the powerdown testbench), and the non-overlap at ff_hot is 3.00 ns.
+
 ## Testbenches
 
 **Loop bench operating point.** 1 Tohm resistors that gave the floating summing nodes and cmc their DC level were of the same order as the simulator's shunt conductance, which divided the servo voltage and left the OTA outputs at 0.14 V. The resistors are 1 Gohm, still open at every frequency that is plotted.
@@ -87,6 +108,14 @@ Now the first bank cell is short (L = 0.5 / 0.25 um), because it only orders the
 **Convert check failed on a saturated code.** The convert post script required each code to lie within half an LSB of its decision sum over 8, and at ss_cold on the drawn stage a sum beyond the range came with a code that the control had clamped to 0 or 1023, so the run gave no figures. The check now rounds half up and saturates as the control does, and requires the code to equal that exactly.
 
 **Stage testbench without KLU.** The stage's own configuration had no `[spice]` options, so its first run used the sparse solver and took over 33 CPU-minutes at tt. It now runs at reltol 1e-3 with KLU, as the converter's configuration does.
+
+**Residue input stepped while res floated.** The residue testbench changed its input at the instant the first level shift started, while res was held only through the CLS bank. The off input switch couples vinp to resp by 30.5 fF in the extraction, every step in the testbench was upward, and the charge stayed in the CLS bank and so in the held copy. The inputs +0.21 and -0.19 V share r1 and d2 but had steps of 0.58 and 0.19 V, and their held copies differed by 2.66 mV at tt. The pattern that the entries above read as "largest at r1 = -0.38 V after d1 = +1" was this step. The generator now changes the input only inside a sample window, and a unit test fails any deck whose input moves outside one (`tests/residue_deck.test`, with a case stepped in the level shift). With only that change the first residue moved by at most 0.032 mV at every corner (0.080, 0.864, 0.326 and 0.106 mV at tt, ss_cold, ss_hot and ff_hot, against 0.092, 0.832, 0.32 and 0.13 mV), and the held copy went to 1.20, 4.87, 1.13 and 2.54 mV, against 2.14, 6.77, 3.16 and 1.61 mV.
+
+The first repair put the new input 20 ns after samp rises. On the drawn network the input switch closes 35 to 44 ns after samp rises (switches testbench, ff_hot to ss_cold), and in the sample's first clock the direct switch is on for about 15 ns at ss_cold (from 18 to 33 ns after samp rises, switches testbench on the drawn network), because the level shift's first tap rises before the sample's first tap falls. So that input still changed while res floated or was driven by the OTA, and res jumped by up to 1 V when the input switch closed. The window now starts 50 ns after samp rises and ends 20 ns before it falls, and the input lands 55 ns after samp rises.
+
+The converter in use sees its input move in every level shift, about 50 mV a side near Nyquist. That coupling is measured, not cancelled. Cancelling it needs a cross-coupled copy of the 40/140 um input switch on each side, which would add about as much capacitance again to res and the input, and most of the 30.5 fF is the switch's interleaved source and drain metal, which a copy matches only as well as it is drawn. The zero point of the residue testbench runs a third cycle, and its input steps by 0.4 V as its second level shift starts, so the third cycle's error against the second, both near zero, is the held copy's sensitivity (`residue.hold_step_mv_per_v`, 4.9 to 7.3 mV per volt over the corners). The model carries it. The third cycle costs two clocks of the testbench's 54.
+
+**Wake testbench stalled from zero initial conditions.** The wake testbench now starts a conversion, aborts it with `pd` while the clock stops, and wakes from there. Started from vcm and cmc at zero with the converter running, as the earlier testbench did in power-down, the run took over an hour at tt: after release it needed about 57 Newton iterations a time point, against 4 to 9 elsewhere, and a start from the operating point took 3 minutes for the same 1.9 us. The initial condition is gone. The power-down pull takes vcm to 0.5 mV within the 335 ns of power-down, and cmc keeps the level that the aborted conversion left (0.61 V at tt), where a long power-down would let leakage take it to ground. That case is no longer simulated.
 
 ## Simulation cost and convergence
 
