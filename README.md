@@ -10,6 +10,8 @@ SOLACE is a 10-bit, 500 kS/s cyclic ADC hard macro for SKY130, made for a sensor
                   +--> phases and per-bank DAC selects --> switches        data[9:0], valid
 ```
 
+`pd` powers the converter down at once, also with the clock stopped, and aborts a conversion in progress. The control leaves power-down and reset on the second rising clock edge after `pd` falls and `rst_n` rises, and a `start` before then is not seen.
+
 Every analog block is hand-written SPICE on the PDK's devices under `cells/`, and the control is synthesisable SystemVerilog in `rtl/solace_ctrl.sv`. In simulation the control runs in ngspice's d_cosim (Icarus) and drives the transistor switch network through bridges with 0.2 ns edges.
 
 ## Results
