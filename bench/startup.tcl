@@ -6,9 +6,9 @@ set ramp_end 10e-6
 set band 0.01
 set threshold 0.3
 set vcm_window 0.01
-# core 12 uA, cascode gates 6 uA each, CMFB reference 3 uA, vcm divider 9 uA, vcm buffer 36 uA
+# core 12 uA, cascode gates 6 uA each, CMFB reference 6 uA, vcm divider 9 uA, vcm buffer 36 uA
 # and its precharge sense 3.4 uA
-set bias_current 75e-6
+set bias_current 78e-6
 # The resistor corners and the temperature move the working current from 26 % below this value
 # (ss_cold) to 34 % above it (ff_hot), so the window is +-50 %, which a starved or stuck bias
 # (under 15 % with the start-up pull removed) still leaves.

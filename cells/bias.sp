@@ -29,17 +29,21 @@ XMs5 vbpc nx vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd
 * above their saturation voltage at every corner.
 XMp5 vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 XMn5 vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* decoupling, because the CMFB's kicks on the sinks reach this line through the cascodes
+XMcbnc vssa vbnc vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * PMOS cascode gate, 6 uA
 * L = 0.5 as in the cascodes, so its threshold follows theirs across corners.
 XMn6 vbpc vbn vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMp6 vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* CMFB reference, 3 uA replica of the sink gate
+* CMFB reference, 6 uA replica of the sink gate
 * Keep vbcm off the vbn node, because the refresh capacitors kick it every cycle.
-XMp7 vbcm vbp vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMn7 vbcm vbcm vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcbcm vssa vbcm vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Replica current and decoupling are twice those of the first cut, because the low-Vt refresh
+* switches kicked vbcm by over 1 % at ff_hot with 3 uA and 1.1 pF.
+XMp7 vbcm vbp vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XMn7 vbcm vbcm vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMcbcm vssa vbcm vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * power-down clamps
 XMpd5 vbcm pd vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

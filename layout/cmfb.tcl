@@ -9,19 +9,19 @@ set cmfb_devices {
     Mrvpn nl rtp   ph_r  vcm  1   0.15 1 p
     Mrvpp pl rtp   phr_b vcm  4   0.35 1 p
     Mrbpn nl rbp   ph_r  vbcm 1   0.15 1 p
-    Mrbpp pl rbp   phr_b vbcm 1   0.35 1 p
+    Mrbpp pl rbp   phr_b vbcm 4   0.35 1 p
     Mrvnn nl rtn   ph_r  vcm  1   0.15 1 n
     Mrvnp pl rtn   phr_b vcm  4   0.35 1 n
     Mrbnn nl rbn   ph_r  vbcm 1   0.15 1 n
-    Mrbnp pl rbn   phr_b vbcm 1   0.35 1 n
+    Mrbnp pl rbn   phr_b vbcm 4   0.35 1 n
     Maopn nl rtp   ph_a  outp 1   0.15 1 p
     Maopp pl rtp   pha_b outp 4   0.35 1 p
     Macpn nl rbp   ph_a  cmc  1   0.15 1 p
-    Macpp pl rbp   pha_b cmc  1   0.35 1 p
+    Macpp pl rbp   pha_b cmc  4   0.35 1 p
     Maonn nl rtn   ph_a  outn 1   0.15 1 n
     Maonp pl rtn   pha_b outn 4   0.35 1 n
     Macnn nl rbn   ph_a  cmc  1   0.15 1 n
-    Macnp pl rbn   pha_b cmc  1   0.35 1 n
+    Macnp pl rbn   pha_b cmc  4   0.35 1 n
 }
 
 # Capacitors from the left: name, top plate, bottom plate, W, L, mirrored. The MIM top plate
