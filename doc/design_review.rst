@@ -298,8 +298,8 @@ with the clock stopped.
        after an estimate at r1 = ±0.78 V, which returned to the OTA output before the residue
        was read.
      - First residue at ``ss_cold``, both configurations
-     - Low-Vt pairs (NMOS 1/0.15 um, PMOS 4/0.35 um on the top plates and 1/0.35 um on the
-       bottom plates), alike on both sides and drawn mirrored, at least 161 uS at ``ss_cold``. Every other switch near mid-rail was checked by a
+     - Low-Vt pairs (NMOS 1/0.15, PMOS 4/0.35 um), alike on both sides and drawn mirrored, at
+       least 161 uS at ``ss_cold``, with vbcm and vbnc made stiffer against their kicks. Every other switch near mid-rail was checked by a
        conductance sweep (design notes, CMFB refresh). The reference divider's power-down
        switches were widened as well, because the excursion of ``vcm`` rose once the refresh
        worked.

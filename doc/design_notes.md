@@ -26,7 +26,7 @@ Each entry is a failure met while the first converter was built, with its cause 
 
 **Start-up window against the new bias current.** The vcm buffer raised the bias supply current from 40 to 75 uA, so the start-up bench's current window read every run as unsettled. Its design value is now 75 uA. The resistor corners and the temperature move the working current from 26 % below it at ss_cold to 34 % above it at ff_hot, so the window is ±50 %, which still fails the bias with its start-up pulls removed (under 15 %).
 
-**CMFB refresh left 94 mV at ss_cold.** The refresh and amplify switches of the CMFB were standard-Vt 1/0.15 um pairs with their gates on the rails, switching nodes near vcm. At ss_cold (vcm 0.855 V) such a pair conducts 2.2 uS at its worst point near 0.93 V, against 55 uS at tt (`bench/switch_conductance.sp`). A cut residue run at ss_cold on the extraction (inputs -0.79, 0 and 0.79 V, CMFB nodes saved) showed it: in the 31 ns refresh of each level shift after an estimate at r1 = -0.78 V the top plates went from -405 and +402 mV to -44 and +94 mV from vcm, and the mirror image at +0.78 V, so the refresh capacitors returned a differential error with the sign of r1 to the OTA output in the last 30 ns before the residue is read. The first residue at ss_cold had that shape (-0.89 and +0.75 mV at the ends). The eight switches are now low-Vt pairs with NMOS 1/0.15 um, alike on both sides and drawn mirrored. The top-plate pairs have PMOS 4/0.35 um and conduct at least 161 uS at ss_cold over vcm ± 0.4 V, and a block run at ss_cold leaves the plates 0.01 mV from vcm after the refresh (105 mV before). Their PMOS width was chosen from residue runs on the extraction at 1, 2 and 4 um, where the held copy at ff_hot was 2.68, 2.05 and 1.67 mV. The bottom-plate pairs first had the same PMOS, and the startup testbench then failed at ff_hot (14,300 ns against 1000 ns), because that PMOS's channel charge kicked vbcm, which carries about 1 pF, by over 1 % at every refresh. The bottom plates stay near vbcm, where the NMOS carries the switch, so their PMOS is now 1/0.35 um, which gives 192 uS at ss_cold over vbcm ± 0.1 V and 765 ns of start-up at ff_hot. On the repaired residue testbench the first residue at ss_cold went from 0.864 to 0.123 mV and the held copy from 4.87 to 0.89 mV (`signoff sim` of the residue testbench on the extraction, runs of this tree).
+**CMFB refresh left 94 mV at ss_cold.** The refresh and amplify switches of the CMFB were standard-Vt 1/0.15 um pairs with their gates on the rails, switching nodes near vcm. At ss_cold (vcm 0.855 V) such a pair conducts 2.2 uS at its worst point near 0.93 V, against 55 uS at tt (`bench/switch_conductance.sp`). A cut residue run at ss_cold on the extraction (inputs -0.79, 0 and 0.79 V, CMFB nodes saved) showed it: in the 31 ns refresh of each level shift after an estimate at r1 = -0.78 V the top plates went from -405 and +402 mV to -44 and +94 mV from vcm, and the mirror image at +0.78 V, so the refresh capacitors returned a differential error with the sign of r1 to the OTA output in the last 30 ns before the residue is read. The first residue at ss_cold had that shape (-0.89 and +0.75 mV at the ends). The eight switches are now low-Vt pairs, NMOS 1/0.15 um and PMOS 4/0.35 um, alike on both sides and drawn mirrored. They conduct at least 161 uS at ss_cold over vcm ± 0.4 V and 221 uS over vbcm ± 0.1 V, and a block run at ss_cold leaves the plates 0.01 mV from vcm after the refresh (105 mV before). The PMOS width was chosen from residue runs on the extraction at 1, 2 and 4 um, where the held copy at ff_hot was 2.68, 2.05 and 1.67 mV. With these switches the startup testbench failed at ff_hot (14,300 ns against 1000 ns), because the bottom-plate PMOS's channel charge kicked vbcm, which carried 1.1 pF, by over 1 % at every refresh, and at the crossing x_ff_hot_low vbnc left its band the same way. A 1 um PMOS on the bottom plates alone cured the start-up but raised the held copy from 0.75 to 1.18 mV at tt and from 0.74 to 1.47 mV at ff_hot, so the 4 um PMOS stayed and vbcm was made stiffer instead: its replica runs at 6 uA instead of 3 uA with twice the decoupling, and vbnc has 1.1 pF of its own. The start-up then takes 705 to 907 ns at the corners and 606 to 880 ns at the crossings. On the repaired residue testbench the first residue at ss_cold went from 0.864 to 0.123 mV and the held copy from 4.87 to 0.89 mV (`signoff sim` of the residue testbench on the extraction, runs of this tree).
 
 Every other switch whose channel meets a node near mid-rail was checked the same way, with the gates on the rails and the node swept over its range (`bench/switch_conductance.sp`, run through `bench/conductance.toml`). The worst conductance is at ss_cold for every one of them:
 
@@ -37,7 +37,7 @@ Every other switch whose channel meets a node near mid-rail was checked the same
 | oa to inner plate (aoa, boa) | 8/10 | vcm ± 0.4 V | 673 uS | 0.96 V |
 | res, direct, DAC | 5/14 | vcm ± 0.4 V (DAC ± 0.2 V) | 801 uS | 0.92 V |
 | CMFB top plate (new) | 1/4 low-Vt | vcm ± 0.4 V | 161 uS | 0.87 V |
-| CMFB bottom plate (new) | 1/1 low-Vt | vbcm ± 0.1 V | 192 uS | 0.79 V |
+| CMFB bottom plate (new) | 1/4 low-Vt | vbcm ± 0.1 V | 221 uS | 0.79 V |
 
 The stage's switches are all low-Vt and within the 2 kohm of the switch budget. The bias block and the comparators have no switch whose channel sits near mid-rail during conversion. The one device on vcm there, the power-down pull, is off.
 
