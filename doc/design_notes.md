@@ -85,7 +85,7 @@ Now the first bank cell is short (L = 0.5 / 0.25 um), because it only orders the
 
 **Level shift started earlier, not kept.** The CLS inner plate meets the OTA output 22.9 ns into the level shift at ff_hot and 30.6 ns at ss_cold, because it must wait for the direct switch's slow off edge, which starts at the level shift's first cell. A trial turned the direct switch off from the prompt tap (a NAND4 of sb1, lb0, lb1 and s1xb, so that it still turns on after the first cell) and shortened the three level-shift cells to L = 1 um, so that the inner plate met the OTA output at 14.0 ns (ff_hot) and 20.4 ns (ss_cold) with 4.30 ns of gap. The first residue improved, to 0.739 mV at ss_cold (0.820 before) and 0.122 mV at ss_hot (0.310), but the held copy went from 7.05 to 12.17 mV at ss_cold and from 3.99 to 5.97 mV at ss_hot. The prompt turn-off alone, with the cells as before, gave 6.40 mV at ss_hot and the same first residue as before, so the held copy follows the order of the direct switch's edge against the CLS bank's release, as the earlier entries found, and the first residue at ss_cold moves only 0.08 mV with 10 ns more settling. Neither change was kept (`signoff sim` of the residue testbench on the extraction, branches ls and ls3).
 
-**The held copy's pattern at the corners.** The held copy's error, offset removed, changes sign with the second decision: in the ss_cold run of the bank changes above it is +3.0, +5.1 and +7.1 mV for d2 = -1 and -5.9, -6.0 and -2.2 mV for d2 = +1, and it is largest where r1 = -0.38 V with d1 = +1 and d2 = -1 (input +0.21 V) at every corner, also with the sample chain changed (6.77, 3.16, 2.14 and 1.61 mV at ss_cold, ss_hot, tt and ff_hot). At tt the input -0.19 V, with the same r1 and d2 but d1 = 0, gives -0.51 mV against +2.14 mV. A least-squares fit of the six nonzero points to r1 and d2 gives -9.2 mV per unit of d2 and +8.4 mV per volt of r1 at ss_cold, with up to 1.07 mV left over, so the error looks more like a reference step of bank A in the second cycle about 1 % too large than like the OTA's gain at swing alone; the six points all have d2 equal to the sign of r1, though, so the fit cannot tell a step that follows d2 from an error that follows the sign of r1. At ss_hot in the trial above, points with the same r1 and d2 and d1 = +1 or 0 differ by 4.6 mV, so it is not linear in the decisions either. In the cut run at ss_cold with the bank changes (inputs 0.21 and -0.19 V, both r1 = -0.381 V and d2 = -1, d1 = +1 and 0), the OTA output ended the first level shift at -5.51 and -5.41 mV, so the CLS bank took nearly the same error from the first cycle in both, while their held copies differ by about 2 mV in the full run; the part that depends on d1 therefore arises in the second cycle, where bank B leaves its DAC level to become the CLS bank. It was not traced further.
+**The held copy's pattern at the corners (made by the testbench's input step, see Testbenches).** The held copy's error, offset removed, changes sign with the second decision: in the ss_cold run of the bank changes above it is +3.0, +5.1 and +7.1 mV for d2 = -1 and -5.9, -6.0 and -2.2 mV for d2 = +1, and it is largest where r1 = -0.38 V with d1 = +1 and d2 = -1 (input +0.21 V) at every corner, also with the sample chain changed (6.77, 3.16, 2.14 and 1.61 mV at ss_cold, ss_hot, tt and ff_hot). At tt the input -0.19 V, with the same r1 and d2 but d1 = 0, gives -0.51 mV against +2.14 mV. A least-squares fit of the six nonzero points to r1 and d2 gives -9.2 mV per unit of d2 and +8.4 mV per volt of r1 at ss_cold, with up to 1.07 mV left over, so the error looks more like a reference step of bank A in the second cycle about 1 % too large than like the OTA's gain at swing alone; the six points all have d2 equal to the sign of r1, though, so the fit cannot tell a step that follows d2 from an error that follows the sign of r1. At ss_hot in the trial above, points with the same r1 and d2 and d1 = +1 or 0 differ by 4.6 mV, so it is not linear in the decisions either. In the cut run at ss_cold with the bank changes (inputs 0.21 and -0.19 V, both r1 = -0.381 V and d2 = -1, d1 = +1 and 0), the OTA output ended the first level shift at -5.51 and -5.41 mV, so the CLS bank took nearly the same error from the first cycle in both, while their held copies differ by about 2 mV in the full run; the part that depends on d1 therefore arises in the second cycle, where bank B leaves its DAC level to become the CLS bank. It was not traced further.
 
 **Power-down current of 4.5 uA at ff_hot from the running clock.** Of the 4.48 uA that the powerdown testbench read at ff_hot, about 4.2 uA was the clock switching the switch network's clock delay cell and the CMFB phase gates on vdda. A NOR gate with `pd` now stops the clock where it enters the network, ahead of the delay cell, whose outputs are swapped for the gate's inversion. The testbench now reads 0.33 uA with the clock running and 0.27 uA with it stopped at ff_hot (`signoff sim` of the powerdown testbench), and the non-overlap at ff_hot is 3.00 ns.
 

@@ -55,7 +55,7 @@ Every MOS unit faces up, with its gate contacts on top. Above a row run its gate
 
 The CMFB has a row of PMOS switches above a row of NMOS switches, each PMOS switch above the NMOS switch of its transmission gate, with the phase inverters in the middle. Its four MIM capacitors lie in a row beyond the switches, with the sense capacitors in the middle, and are reached by metal3 levels and metal4 risers.
 
-To change a size, edit the table and run `make layout`, then LVS (see below). A finger width must be a whole number of hundredths of a um, and a share must give a whole number of fingers; the script stops with an error otherwise. The script also stops if the OTA grows too wide for the space beside the vcm wire that rises past it, or the CMFB too wide for the OTA's columns that rise beside it. It reports the room that is left, which you can read in the log: at the sizes of the current netlists the OTA can widen by 118.4 um and the CMFB by 14.2 um. Their heights are not bounded, and the stage grows taller with them.
+To change a size, edit the table and run `make layout`, then LVS (see below). A finger width must be a whole number of hundredths of a um, and a share must give a whole number of fingers; the script stops with an error otherwise. The script also stops if the OTA grows too wide for the space beside the vcm wire that rises past it, or the CMFB too wide for the OTA's columns that rise beside it. It reports the room that is left, which you can read in the log: at the sizes of the current netlists the OTA can widen by 117.8 um and the CMFB by 14.2 um. Their heights are not bounded, and the stage grows taller with them.
 
 The ports of each block are given in its own frame below. The CMFB is placed upside down in the stage, so that its capacitors face the OTA.
 
@@ -139,8 +139,8 @@ These figures are from `make layout`, from the commands above, and from `signoff
 | caparray | 147.72 x 139.58 um (20,619 um2) | 48 MIM units | no violation | 48 devices and 13 ports match |
 | switches | 377.31 x 170.60 um (64,369 um2) | 572 MOS, drawn as 621 generator instances | no violation | not run alone since the off copies were added |
 | ota | 73.27 x 103.37 um (7,574 um2) | 15 MOS, 164 fingers | no violation | 15 devices and 11 ports match |
-| cmfb | 43.84 x 35.71 um (1,565 um2) | 20 MOS, 4 MIM | no violation | 24 devices and 9 ports match |
-| cls_stage | 386.71 x 451.25 um (174,558 um2) | 657 after parallel fingers are merged | no violation | 657 devices and 25 ports match |
+| cmfb | 43.84 x 38.71 um (1,697 um2) | 20 MOS, 16 of them low-Vt switches, 4 MIM | no violation | 24 devices and 9 ports match |
+| cls_stage | 387.99 x 483.40 um (187,554 um2) | see the extraction | no violation | match (`signoff run signoff/cls_stage.toml --only drc,lvs`) |
 
 The wiring capacitance that Magic extracts (capacitance only) is 12,239 fF in the stage. Between the groups, and between the banks, it is:
 
