@@ -3,8 +3,9 @@ Design review findings
 
 The plan of SOLACE was reviewed before any circuit was designed, and a second set of cases was
 raised later against the plan and the requirement. Each finding below names the failing case, how
-serious it is, the fix that the design carries, and the test or run that covers it. Unless a line
-says otherwise, the figures quoted come from the sign-off run whose results table is in the README.
+serious it is, the fix that the design carries, and the test or run that covers it. A figure
+quoted from "the run of the README" comes from the sign-off run whose results table is in the
+README. The other figures come from the runs named in each line, made when the finding was fixed.
 A finding whose test is not built yet says so.
 
 Findings on the plan
@@ -135,7 +136,7 @@ Cases from the second review
        stage the direct switch then turned on after the strobe at the slow corners, so the
        comparators were never reset there; the bench now simulates the drawn switch network and
        the row ``comparator_reset_width`` holds each reset to at least 2 ns (12.0 ns at worst,
-       ss_cold, and the reset 7.65 ns after the drive at worst, ff_hot, in the run of the
+       ss_cold, and the reset 7.62 ns after the drive at worst, ff_hot, in the run of the
        README); ``residue`` bench ``hold_error_mv``.
    * - S2
      - The binding residue row holds on the extracted stage in the mismatch run, but the plan ran
@@ -144,10 +145,9 @@ Cases from the second review
      - Risks the residue row
      - The 30 mismatch samples of the residue bench run on the extracted ``cls_stage``, whose
        devices keep the kit's mismatch parameters.
-     - ``residue`` bench, rows ``residue_error_mismatch`` (0.424 mV at worst, met) and
-       ``hold_error_mismatch`` (2.74 mV at worst, 12 of 30 samples over, in
-       ``signoff/pending``) in the run of the README; the samples' first residues range from
-       0.064 to 0.424 mV.
+     - ``residue`` bench, rows ``residue_error_mismatch`` (0.352 mV at worst, met) and
+       ``hold_error_mismatch`` (1.92 mV at worst, met) in the run of the README; the samples'
+       first residues range from 0.055 to 0.352 mV.
    * - S3
      - Power-down during a conversion was undefined. A frozen sequencer could resume with discharged
        banks, swallow the next start and mark a meaningless code as valid.
@@ -184,8 +184,8 @@ each line, on the drawn and extracted stage unless a line says schematic.
      - Both loops are measured by Middlebrook's double injection (a voltage and a current
        injection at each break, combined), and a closed-loop common-mode step in each phase is
        printed as ``cm_settle_ns``.
-     - ``loop`` bench at every corner, with the wire loads of the drawn stage: OTA margin 76.3 to
-       81.2 degrees, CMFB margin 80.8 to 84.4 degrees, common-mode step settled in 54 to 72 ns
+     - ``loop`` bench at every corner, with the wire loads of the drawn stage: OTA margin 76.4 to
+       79.3 degrees, CMFB margin 87.7 to 89.8 degrees, common-mode step settled in 59 to 79 ns
        (clean-clone run of the README).
        ``tests/loop.test`` holds cases with a known loop, a reversed sign, no crossover and a
        garbled record.
@@ -198,7 +198,8 @@ each line, on the drawn and extracted stage unless a line says schematic.
        at ``ss_hot``. The project's rows ``hold_error`` and ``hold_error_mismatch`` hold the held
        copy to 2.3 mV.
      - ``residue`` bench at every corner and in 30 samples. On the schematic at ``ss_hot`` the
-       held copy is within 2.19 mV. On the extraction see ``signoff/pending``.
+       held copy is within 2.19 mV. On the extraction it is within 1.59 mV at every corner and
+       1.92 mV in the samples in the run of the README.
    * - F3
      - The start-up bench timed each bias line to 1 % of its own final value, so a stuck bias
        passed.
@@ -206,15 +207,15 @@ each line, on the drawn and extracted stage unless a line says schematic.
      - Each line is held to a window: gate lines 0.3 V from their rail, ``vcm`` within 10 mV of
        half the supply, the bias supply current within ±50 % of its design value. A line that
        ends outside its window reads as the whole record.
-     - ``startup`` bench (709 to 900 ns over the corners) and the planted fault
-       ``startup_pull_removed``, which gives 15,000 ns. ``tests/posts.test`` holds cases for a
+     - ``startup`` bench (705 to 907 ns over the corners) and the planted fault
+       ``startup_pull_removed``, which gives 15,000 ns, in the run of the README. ``tests/posts.test`` holds cases for a
        stuck line, a ``vcm`` off its window and a starved current.
    * - F4
      - The non-overlap row read only NMOS gates at fixed voltages.
      - Risks the held copy and DC codes at ``ff_hot``
      - Both halves of every pair that must not conduct together are read against their switched
        node, 10 % of the supply past it, at every corner.
-     - ``switches`` bench and the row ``switch_nonoverlap``, on the drawn switch network: 2.90 ns
+     - ``switches`` bench and the row ``switch_nonoverlap``, on the drawn switch network: 3.00 ns
        at worst (``ff_hot``) in the run of the README.
    * - F5
      - A failed measure in the loop bench's control loop kept the previous network's crossover.
@@ -260,7 +261,7 @@ each line, on the drawn and extracted stage unless a line says schematic.
      - A unity-gain buffer of 36 uA drives ``vcm``, which carries 45 pF of decoupling and a
        wake-up precharge. The residue bench prints the largest excursion, held by the project's
        row ``vcm_excursion`` (5 mV).
-     - ``residue`` bench at every corner: 2.7 to 4.1 mV on the extraction in the run of the README.
+     - ``residue`` bench at every corner: 2.1 to 3.9 mV on the extraction in the run of the README.
 
 Findings on the drawn stage
 ---------------------------
@@ -328,3 +329,9 @@ with the clock stopped.
      - A NOR gate with ``pd`` stops the clock where it enters the switch network.
      - ``powerdown`` bench, which prints the current with the clock running and stopped; the row
        holds the larger.
+   * - G6
+     - No document gave the levels of ``vrefp``, ``vrefn``, ``vthp`` and ``vthn``. A
+       ground-referred 0.8 V reference takes the DAC's common mode off ``vcm``.
+     - Misuse breaks DC codes
+     - The README gives them, centred on vdda/2.
+     - ``convert`` bench's board.

@@ -22,7 +22,7 @@ Each entry is a failure met while the first converter was built, with its cause 
 
 **Held copy 4.8 mV off at ss_hot.** CLS squares the loop gain for the first residue but not for the copy that the CLS bank holds, and at ss_hot the OTA gave only 46.9 dB at ±0.4 V per side, so the second cycle was off by 4.8 mV at r1 = +0.78 V. Under the constant-gm bias the saturation voltages at 125 C left the cascodes no headroom at that swing. The tail and the folding sources now run at half and a third of their old current density (W = 160 and 320 um), the PMOS cascodes are wide and short (W = 160 um, L = 0.5 um, about 0.1 V saturation voltage), the NMOS cascodes are W = 60 um, the input pair is W = 80 um with input cascodes whose gates sit on vdda, and the cascode gate diodes run at low density. The loop bench gives 71.2 dB at ±0.4 V per side at ss_hot and 74.1 to 76.0 dB at the other corners, and the residue bench on the schematic gives a held copy within 2.19 mV at ss_hot.
 
-**vcm moved by 46 to 57 mV.** vcm came from a 50 kohm divider with 1.4 pF, which settles in 70 ns, and every plate that meets it kicks it. A unity-gain buffer of 36 uA now drives vcm, which carries 45 pF of MOS decoupling at L = 5 um, and a precharge, which runs only while vcm sits well below the divider, lifts the decoupling at wake-up. The largest excursion during conversion is now 2.3 to 3.7 mV over the corners on the drawn stage (residue bench in the clean-clone run of the README). In the 30 mismatch samples it reaches 8.0 mV. The row is held at the corners only, and whether the buffer's offset or a larger kick sets the figure in those samples was not separated.
+**vcm moved by 46 to 57 mV.** vcm came from a 50 kohm divider with 1.4 pF, which settles in 70 ns, and every plate that meets it kicks it. A unity-gain buffer of 36 uA now drives vcm, which carries 45 pF of MOS decoupling at L = 5 um, and a precharge, which runs only while vcm sits well below the divider, lifts the decoupling at wake-up. The largest excursion during conversion is now 2.1 to 3.9 mV over the corners on the drawn stage (residue bench in the clean-clone run of the README). In the 30 mismatch samples it reaches 6.4 mV. The row is held at the corners only, and whether the buffer's offset or a larger kick sets the figure in those samples was not separated.
 
 **Start-up window against the new bias current.** The vcm buffer raised the bias supply current from 40 to 75 uA, so the start-up bench's current window read every run as unsettled. Its design value is now 75 uA. The resistor corners and the temperature move the working current from 26 % below it at ss_cold to 34 % above it at ff_hot, so the window is ±50 %, which still fails the bias with its start-up pulls removed (under 15 %).
 
@@ -65,9 +65,9 @@ The stage's switches are all low-Vt and within the 2 kohm of the switch budget. 
 
 **Turn-on only 2 ns after the slow direct edge.** The three delay stages were equal. The last two were lengthened.
 
-**CLS inner plate meeting the OTA output before the direct switch was off.** The larger dummies load the direct switch's slow gate drivers, and in the first full sign-off run the CLS bank's inner plate met the OTA output 1.9 ns after the direct switch was fully off at typical and 0.9 ns before it at ff_hot. The two turn-on taps of the level-shift path were lengthened (L = 6 um), and the switches testbench in the clean-clone run of the README gives 2.07 ns at ff_hot and more elsewhere.
+**CLS inner plate meeting the OTA output before the direct switch was off.** The larger dummies load the direct switch's slow gate drivers, and in the first full sign-off run the CLS bank's inner plate met the OTA output 1.9 ns after the direct switch was fully off at typical and 0.9 ns before it at ff_hot. The two turn-on taps of the level-shift path were lengthened (L = 6 um), and the switches testbench in the clean-clone run of the README gives 4.40 ns at ff_hot and more elsewhere.
 
-**Comparator reset with no margin.** The reset interlock let the comparator clock fall as the direct or input switch gate crossed mid-rail, so in the first full sign-off run the reset came 0.03 to 0.13 ns before the gate reached mid-rail at every corner. Res now counts as driven only after the gate has been past mid-rail for one delay cell, and in the clean-clone run of the README the reset comes at least 3.59 ns (typical) after it.
+**Comparator reset with no margin.** The reset interlock let the comparator clock fall as the direct or input switch gate crossed mid-rail, so in the first full sign-off run the reset came 0.03 to 0.13 ns before the gate reached mid-rail at every corner. Res now counts as driven only after the gate has been past mid-rail for one delay cell, and in the clean-clone run of the README the reset comes at least 7.62 ns (ff_hot) after it.
 
 **Power-down current of 17.9 uA at ff_hot.** A leakage run of the blocks alone at ff, 1.89 V, 125 C in power-down gave 14.5 uA for the switch network, 0.4 uA for the OTA, CMFB and bias together and 2 nA for a comparator. The PMOS devices of the switch network's logic, delay cells and drivers were at the minimum length of 0.15 um, which leaks strongly at the hot fast corner, as the comparator's PMOS did. They are now at L = 0.25 um, the same leakage run gives 16 nA for the switch network, and the power-down testbench gives 2.53 uA at ff_hot (``signoff sim`` of the powerdown bench).
 
@@ -103,7 +103,7 @@ Now the first bank cell is short (L = 0.5 / 0.25 um), because it only orders the
 
 **Start-up bench that could not fail.** Each bias line was timed to 1% of its own final value, so a bias stuck at zero current settled at once. Each line is now held to a window as well (gate lines at least 0.3 V from their rail, vcm within 10 mV of half the supply, the bias supply current averaged over a clock period within 30% of 40 uA), and a line that ends outside its window reads as the whole record. With the start-up pull removed from a copy of the bias, the bench gives 15,000 ns at tt.
 
-**Common-mode margin read through one break.** The loop bench opened the common-mode loop at cmc with one voltage source between about 0.4 pF of CMFB capacitors and 0.26 pF of sink gates, so the reading could not fall much below -3 dB, and it gave 136.7 degrees at tt and no crossover at ss_hot. Both loops are now measured by double injection, a voltage and a current injection at each break, and a closed-loop common-mode step in each phase is printed as a cross-check. Each network's measures have their own names, so a network without a crossover can no longer borrow another's. The margins are 76.3 to 81.2 degrees (OTA) and 80.8 to 84.4 degrees (CMFB) with the drawn stage's wire loads (clean-clone run of the README).
+**Common-mode margin read through one break.** The loop bench opened the common-mode loop at cmc with one voltage source between about 0.4 pF of CMFB capacitors and 0.26 pF of sink gates, so the reading could not fall much below -3 dB, and it gave 136.7 degrees at tt and no crossover at ss_hot. Both loops are now measured by double injection, a voltage and a current injection at each break, and a closed-loop common-mode step in each phase is printed as a cross-check. Each network's measures have their own names, so a network without a crossover can no longer borrow another's. The margins are 76.4 to 79.3 degrees (OTA) and 87.7 to 89.8 degrees (CMFB) with the drawn stage's wire loads (clean-clone run of the README).
 
 **Convert check failed on a saturated code.** The convert post script required each code to lie within half an LSB of its decision sum over 8, and at ss_cold on the drawn stage a sum beyond the range came with a code that the control had clamped to 0 or 1023, so the run gave no figures. The check now rounds half up and saturates as the control does, and requires the code to equal that exactly.
 
@@ -231,7 +231,7 @@ The extraction costs more than twice as much a Newton iteration as the schematic
 The stage's own testbench reads only the first residue, so it converts seven inputs (the ends, both sides of each threshold and zero) in four clocks a point, 3.2 us in all against 5.3 us for the residue testbench, and takes 9.5 minutes at tt instead of 14.6. Its first residue moved from 0.663 to 0.684 mV at tt with the shorter schedule, on the stage drawn before the OTA and the switch network were changed.
 
 
-A cut residue run at tt (the first two points, 2.1 us) took 177 s on the extraction (31,153 iterations, 7,015 time points, 108 s of load time) and 114 s with every parasitic capacitor of the extraction removed (28,687 iterations, 4,895 time points, 75 s of load time), so the capacitors cost about a quarter of each iteration's load (3.5 against 2.6 ms) and add 43 % more time points. The same cut run with ngspice's device bypass (`option bypass=1`) took 148 s, but moved the common mode of res by 18 mV and the differential residue by 0.5 mV, so it is not used. In the clean-clone run of the README one residue run (4.35 us) took about 13 minutes with eight runs sharing the cores; at the cut run's pace it would take about 6 minutes alone.
+A cut residue run at tt (the first two points, 2.1 us) took 177 s on the extraction (31,153 iterations, 7,015 time points, 108 s of load time) and 114 s with every parasitic capacitor of the extraction removed (28,687 iterations, 4,895 time points, 75 s of load time), so the capacitors cost about a quarter of each iteration's load (3.5 against 2.6 ms) and add 43 % more time points. The same cut run with ngspice's device bypass (`option bypass=1`) took 148 s, but moved the common mode of res by 18 mV and the differential residue by 0.5 mV, so it is not used. In the clean-clone run of the README one residue run at tt (4.52 us, 74,044 Newton iterations) took about 15 minutes with up to ten runs sharing the cores; at the cut run's pace it would take about 7 minutes alone.
 
 ### Trials of faster settings and the budget
 
@@ -285,4 +285,4 @@ The stage is drawn in Magic from the PDK's device generators and extracted with 
 
 **Dummies drawn as 23 fingers of 0.37 um.** A trial width of 8.51 um for the PMOS res-side dummies has no split into whole hundredths under the row's finger limit but 23 fingers of 0.37 um, which the script drew and the kit's models do not cover, so every run at that width stopped with no model for the device. The widths used are 3.72 and 8.5 um, and the switch network's script now stops on a width whose fingers would come out under 0.42 um.
 
-**Slow corners on the drawn stage (superseded by the switch network entries above).** At ss_cold and ss_hot both residue rows miss on the extraction. In the level shift, about 23 ns before the residue is read, the CMFB's phase change kicks the differential res by about 130 mV at ss_hot, and it has not settled when the residue is read. The crossing tracks of the off copies doubled the wiring on each OTA output (144 to 283 fF), and the delayed phases on the drawn stage leave less time to settle. Neither the copies' devices nor the 36 fF between the two outputs explain the difference alone in netlist studies. A count of the extraction's couplings from every net that has no twin on the other side (the phases, vcm, cmc, the clocks and the supplies) to the p and n nets of oa, res, the summing nodes and the plates found them equal within 0.8 fF, except vcm, which couples 4.42 fF to oap and 0.67 fF to oan. So the kick is not an imbalance of the wiring; it is most likely the CMFB's common-mode step turned differential by the OTA at full swing, with less time left to settle because the drawn delay cells move the phase change later. Moving the phase change earlier in the period or taking wiring off the delay cells, a crossing of one track a net with a shield between them, and the phases' timing measured on the extraction are the next steps. In the convert testbench of the clean-clone run of the README the converter returns only codes 0, 512 and 1023 at ss_cold and ss_hot, the sums of twelve equal decisions, which the residue errors above cannot cause, and which points at comparators that are not reset between cycles on the drawn stage there. The reset interlock is measured on the schematic only, so it is the first thing to measure on the extraction. At tt the same run gives 12.3 LSB of INL (code 128 for an input of -371 LSB), which is not traced either. The figures are in the README and in `signoff/pending`.
+**Slow corners on the drawn stage (superseded by the switch network entries above).** At ss_cold and ss_hot both residue rows miss on the extraction. In the level shift, about 23 ns before the residue is read, the CMFB's phase change kicks the differential res by about 130 mV at ss_hot, and it has not settled when the residue is read. The crossing tracks of the off copies doubled the wiring on each OTA output (144 to 283 fF), and the delayed phases on the drawn stage leave less time to settle. Neither the copies' devices nor the 36 fF between the two outputs explain the difference alone in netlist studies. A count of the extraction's couplings from every net that has no twin on the other side (the phases, vcm, cmc, the clocks and the supplies) to the p and n nets of oa, res, the summing nodes and the plates found them equal within 0.8 fF, except vcm, which couples 4.42 fF to oap and 0.67 fF to oan. So the kick is not an imbalance of the wiring; it is most likely the CMFB's common-mode step turned differential by the OTA at full swing, with less time left to settle because the drawn delay cells move the phase change later. Moving the phase change earlier in the period or taking wiring off the delay cells, a crossing of one track a net with a shield between them, and the phases' timing measured on the extraction are the next steps. In the convert testbench of the clean-clone run of 85cce30 the converter returned only codes 0, 512 and 1023 at ss_cold and ss_hot, the sums of twelve equal decisions, which the residue errors above cannot cause, and which points at comparators that are not reset between cycles on the drawn stage there. The reset interlock is measured on the schematic only, so it is the first thing to measure on the extraction. At tt the same run gives 12.3 LSB of INL (code 128 for an input of -371 LSB), which is not traced either.

@@ -128,40 +128,40 @@ signoff run signoff/cls_stage.toml --only drc,lvs,pex
 signoff extract signoff/cls_stage.toml cls_stage
 ```
 
-The configuration lists `cls_stage` alone, with the stage netlist and the netlists of its four blocks as its schematic. A whole `signoff run signoff/cls_stage.toml` also judges the stage's residue row, which fails until the stage's own bench exists. To check a block alone, use a configuration of kind analog that lists it with `layout = "build/layout/{cell}.gds"` and `schematic = "cells/{cell}.sp"`.
+The configuration lists `cls_stage` alone, with the stage netlist and the netlists of its four blocks as its schematic. A whole `signoff run signoff/cls_stage.toml` also runs the stage's own testbench (`bench/stage.sp`) on the extraction at every corner and judges the stage's residue row. To check a block alone, use a configuration of kind analog that lists it with `layout = "build/layout/{cell}.gds"` and `schematic = "cells/{cell}.sp"`.
 
 ## Results
 
-These figures are from `make layout`, from the commands above, and from `signoff run` on a configuration of kind analog that lists the four blocks. DRC, LVS and extraction of the stage took 47 s with `-j 2`.
+These figures come from the clean-clone run of commit 92a501a (`make layout`, and the DRC, LVS and extraction of `signoff run signoff/cls_stage.toml`), and from `signoff run -j 2 --only drc,lvs` of that commit's layout on a configuration of kind analog that lists the four blocks. In the clean-clone run, while the converter's simulations ran, DRC of the stage took 29 s, its extraction 41 s and its LVS 42 s. The LVS column gives the numbers of devices and nets that netgen reports for both netlists.
 
 | Block | Size | Devices | DRC | LVS |
 |---|---|---|---|---|
-| caparray | 147.72 x 139.58 um (20,619 um2) | 48 MIM units | no violation | 48 devices and 13 ports match |
-| switches | 377.31 x 170.60 um (64,369 um2) | 572 MOS, drawn as 621 generator instances | no violation | not run alone since the off copies were added |
-| ota | 73.27 x 103.37 um (7,574 um2) | 15 MOS, 164 fingers | no violation | 15 devices and 11 ports match |
-| cmfb | 43.84 x 38.71 um (1,697 um2) | 20 MOS, 16 of them low-Vt switches, 4 MIM | no violation | 24 devices and 9 ports match |
-| cls_stage | 387.99 x 483.40 um (187,554 um2) | see the extraction | no violation | match (`signoff run signoff/cls_stage.toml --only drc,lvs`) |
+| caparray | 147.72 x 139.58 um (20,619 um2) | 48 MIM units | no violation | match, 19 devices and 13 nets |
+| switches | 378.59 x 170.95 um (64,719 um2) | 574 MOS, drawn as 633 generator instances | no violation | match, 608 devices and 261 nets |
+| ota | 73.27 x 103.37 um (7,574 um2) | 15 MOS, 164 fingers | no violation | match, 26 devices and 18 nets |
+| cmfb | 43.84 x 38.71 um (1,697 um2) | 20 MOS, 16 of them low-Vt switches, 4 MIM | no violation | match, 33 devices and 15 nets |
+| cls_stage | 387.99 x 483.40 um (187,554 um2) | see the extraction | no violation | match, 644 devices and 280 nets |
 
-The wiring capacitance that Magic extracts (capacitance only) is 12,239 fF in the stage. Between the groups, and between the banks, it is:
+The wiring capacitance that Magic extracts (capacitance only) is 12,686 fF in the stage. Between the groups, and between the banks, it is:
 
 | Coupling, side p (side n within 0.2 fF) | fF |
 |---|---|
-| sump to oap, to oan | 5.30, 5.14 |
-| cai_p to oap, to oan | 4.92, 5.19 |
-| cbi_p to oap, to oan | 4.98, 5.20 |
-| resp to oap, to oan | 3.60, 3.89 |
-| resp to vinp | 30.99 |
+| sump to oap, to oan | 5.25, 5.09 |
+| cai_p to oap, to oan | 4.87, 5.13 |
+| cbi_p to oap, to oan | 4.93, 5.14 |
+| resp to oap, to oan | 3.54, 3.84 |
+| resp to vinp | 30.46 |
 | oap to oan | 35.97 |
 | inner plate of A, B, F to its own outer plate (sump to resp for F) | 46.07, 46.07, 46.10 |
 | any inner plate or sump to another bank's outer plate or to res | at most 0.14 |
-| sump to cai_p, sump to cbi_p, cai_p to cbi_p | 6.87, 7.64, 2.84 |
+| sump to cai_p, sump to cbi_p, cai_p to cbi_p | 6.81, 7.59, 2.84 |
 | oap to an outer plate | at most 0.11 |
 
-What the summing node and the hold bank's inner plate see of the differential output is the difference of their couplings to oap and oan, at most 0.36 fF, against 4.5 fF to oap alone before the off copies.
+What the summing node and the hold bank's inner plate see of the differential output is the difference of their couplings to oap and oan, at most 0.35 fF, against 4.5 fF to oap alone before the off copies.
 
 Almost all of what remains between oa and the other groups, and between res and the input, lies inside the switches that join them: the source and drain stripes of a switch's own fingers (local interconnect and metal1 along every finger, and metal1 on to their bars) couple by 0.13 to 0.2 fF per um of width. With everything else of the switch network stripped, the stripes of one 8/10 um switch (tie, aoa, boa) couple its terminals by 3.9 fF, those of the 5/14 um direct switch by 2.8 fF and those of the input switch by about 30 fF.
 
-The off copies cancel these couplings for the differential signal. On this extraction the residue testbench (`signoff sim signoff/solace.toml residue --corner CORNERS --samples 0`) gives the figures below. The first-cycle error is taken after its offset is removed (at most 0.78 mV), and the held-copy error is the second cycle's (at most 2.3 mV). The NMOS limiter of the direct switch (XMDN3) is at its final width of 3 um in the first two rows and at 2 um in the others. The 30 mismatch samples were not run.
+The off copies cancel these couplings for the differential signal. The residue rows on this extraction, at every corner and in the 30 mismatch samples, are in the Results of the top-level README. The runs below were made on the extraction of commit 081955c, before the switch network's timing and the CMFB's switches were changed, with the residue testbench of that commit (`signoff sim signoff/solace.toml residue --corner CORNERS --samples 0`). They chose the width of the direct switch's NMOS limiter (XMDN3), which is at its final width of 3 um in the first two rows and at 2 um in the others. The first-cycle error is taken after its offset is removed (at most 0.78 mV), and the held-copy error is the second cycle's (at most 2.3 mV). The 30 mismatch samples were not run.
 
 | Corner | XMDN3 W | error_mv | hold_error_mv | offset_mv |
 |---|---|---|---|---|
@@ -172,9 +172,9 @@ The off copies cancel these couplings for the differential signal. On this extra
 | ss_cold | 2 um | 3.246 | 26.847 | -0.482 |
 | ss_hot | 2 um | 11.386 | 29.675 | -0.475 |
 
-Before the off copies, with the gate-line limiters at W = 0.42 um, the extraction gave 0.622 mV and 30.65 mV at typical, and the first extraction of the stage 4.9 mV and 69.8 mV. The slow corners are open, see Limitations.
+Before the off copies, with the gate-line limiters at W = 0.42 um, the extraction gave 0.622 mV and 30.65 mV at typical, and the first extraction of the stage 4.9 mV and 69.8 mV.
 
-Runs of the residue deck cut after its first two inputs (-0.79 and -0.45 V, r1 = -0.78 and -0.10 V) set the widths of the direct switch's current limiters on the drawn stage. They are not sign-off figures. The held-copy error at typical, without its offset, was:
+Runs of the residue deck of the same commit, cut after its first two inputs (-0.79 and -0.45 V, r1 = -0.78 and -0.10 V) set the widths of the direct switch's current limiters on the drawn stage. They are not sign-off figures. The held-copy error at typical, without its offset, was:
 
 | XMDN3 W, XMDP3 W (um) | NMOS gate fall, PMOS gate rise, 90 to 10 % (ns) | r1 = -0.78 V | r1 = -0.10 V |
 |---|---|---|---|
@@ -198,8 +198,8 @@ Earlier runs of the deck with couplings edited out of the extracted netlist by h
 | first extraction, every coupling between the groups taken out, bank wiring set to 84 fF each | 0.31 mV | 8.96 mV |
 | the same, and every wire on gn_dir and gp_dir taken out | 0.13 mV | 1.08 mV |
 | the same as the first row, with the stripes of the oa switches (3.3 fF each) and of the direct and input switches (2.8 and 30 fF) put back | 0.59 mV | 24.07 mV |
-| this layout before the gate lines were shortened, every wire of the switch network's own nets taken out | 0.33 mV | 21.60 mV |
-| this layout at ss_hot, as extracted | 1.40 mV | 30.64 mV |
+| the same layout before the gate lines were shortened, every wire of the switch network's own nets taken out | 0.33 mV | 21.60 mV |
+| the same layout at ss_hot, as extracted | 1.40 mV | 30.64 mV |
 | the same, the OTA's devices and the wiring of its inner nets replaced by its schematic | 1.91 mV | 32.02 mV |
 | the same as extracted, the 45 couplings between the signal groups taken out | 1.86 mV | 11.43 mV |
 | the same as extracted, every wire on the switch network's gate lines (gn_*, gp_*) taken out | 1.58 mV | 25.20 mV |
@@ -213,22 +213,22 @@ The main nets are given below.
 
 | Net | Total, p / n | To vssa, p / n | Largest other coupling |
 |---|---|---|---|
-| sump / sumn | 230.9 / 230.7 fF | 122.3 / 122.5 fF | 46.1 fF to res |
-| oap / oan | 283.0 / 277.6 fF | 120.5 / 121.0 fF | 36.0 fF to the other output |
-| resp / resn | 282.1 / 281.3 fF | 94.9 / 95.0 fF | 46.1 fF to the summing node |
-| cmc | 74.9 fF | 22.4 fF | 13.7 fF to each output |
-| cai | 196.6 / 196.1 fF | 112.5 / 112.5 fF | 46.1 fF to cao |
-| cao | 224.7 / 224.0 fF | 75.3 / 75.4 fF | 52.5 fF to cbo |
-| cbi | 199.9 / 199.5 fF | 117.2 / 117.3 fF | 46.1 fF to cbo |
-| cbo | 215.4 / 214.7 fF | 47.9 / 48.0 fF | 52.5 fF to cao |
-| gn_dir, gp_dir | 96.9, 83.6 fF | 24.4, 22.5 fF | 12.1 fF from gn_dir to gn_ares, 12.3 fF from gp_dir to gp_bz |
+| sump / sumn | 239.0 / 238.6 fF | 123.9 / 124.2 fF | 46.1 fF to res |
+| oap / oan | 308.2 / 302.9 fF | 125.3 / 125.8 fF | 36.0 fF to the other output |
+| resp / resn | 281.5 / 280.7 fF | 95.3 / 95.4 fF | 46.1 fF to the summing node |
+| cmc | 98.1 fF | 23.9 fF | 14.1 fF to each output |
+| cai | 196.3 / 195.9 fF | 112.4 / 112.5 fF | 46.1 fF to cao |
+| cao | 224.8 / 224.2 fF | 75.4 / 75.4 fF | 52.7 fF to cbo |
+| cbi | 199.6 / 199.2 fF | 117.2 / 117.3 fF | 46.1 fF to cbo |
+| cbo | 215.5 / 214.8 fF | 48.0 / 48.2 fF | 52.7 fF to cao |
+| gn_dir, gp_dir | 97.2, 83.6 fF | 24.5, 22.6 fF | 12.0 fF from gn_dir to gn_ares, 12.4 fF from gp_dir to gp_bz |
 
 ## Limitations
 
-At ss_cold and ss_hot both residue rows miss on this extraction (runs at XMDN3 W = 2 um, not repeated at 3 um). The first residue is too large by about 1.4 % at ss_hot and 0.4 % at ss_cold, and the held copy is off by up to 30 mV with the sign opposite to d2. In the level shift, about 23 ns before the residue is read, the CMFB's phase change kicks the differential res by about 130 mV at ss_hot, and it has not settled when the residue is read. In the cut runs at ss_hot, the extraction before the off copies gave a kick of 93 mV and a first-cycle error of -2.4 mV at r1 = -0.78 V, against 127 mV and -9.4 mV with them (both with the limiters at W = 0.42 um). Neither the off copies' devices nor the 36 fF between the two outputs explain the difference alone (-9.6 mV and -9.0 mV with each taken out of the netlist). The crossing tracks doubled the wiring on each output (144 to 283 fF, 61 to 120 fF to vssa), because each of them has a track next to both rows and runs across the whole middle of the channel.
+The crossing tracks doubled the wiring on each output when they were added (from 144 to 283 fF, and from 61 to 120 fF to vssa), because each of them has a track next to both rows and runs across the whole middle of the channel.
 
-The direct switch's gate lines run the width of the signal switches between the two direct switches and their dummies, and carry 97 fF (gn_dir) and 84 fF (gp_dir) of wiring besides the gates they drive. The interlock reads gn_dir through a buffer beside the driver, which took 43 fF off it. The current limiters are sized for this load, so the schematic, which has no wiring on these lines, ramps faster than the drawn stage. Its held-copy error at typical is 4.42 mV (`signoff sim` of the residue testbench with `--schematic`), against 0.78 mV at the old widths.
+The direct switch's gate lines run the width of the signal switches between the two direct switches and their dummies, and carry 97 fF (gn_dir) and 84 fF (gp_dir) of wiring besides the gates they drive. The interlock reads gn_dir through a buffer beside the driver, which took 43 fF off it. The current limiters are sized for this load, so the schematic, which has no wiring on these lines, ramps faster than the drawn stage, and its held copy does not stand for the drawn stage's.
 
 The couplings inside the switches that join res to the input (input switch) are the metal of the switch's own fingers and cannot be shielded, and the input switch has no off copy. The summing node's capacitance to vssa grew from 67 to 117 fF with the shields, and that of each inner plate from about 60 to 105 fF, which lowers the feedback factor by about 3 %.
 
-The bias ports vbn, vbnc, vbp, vbpc and vbcm are labelled at the top edge of the stage, and the others at the edges of the switch network. The phases of the CMFB and their vssa line run on metal5 in the 9.4 um to the left of the switch network, so the ports at its left edge are reached under them, on metal4 or below. vdda reaches the OTA and the CMFB over one metal4 riser of 0.3 um from a metal3 track of 0.44 um, since the signal channel's vdda track is the nearest supply. ph_a and ph_r are neighbouring tracks in channel 2 of the switch network and couple by 41 fF.
+The bias ports vbn, vbnc, vbp, vbpc and vbcm are labelled at the top edge of the stage, and the others at the edges of the switch network. The phases of the CMFB and their vssa line run on metal5 in the 9.4 um to the left of the switch network, so the ports at its left edge are reached under them, on metal4 or below. vdda reaches the OTA and the CMFB over one metal4 riser of 0.3 um from a metal3 track of 0.44 um, since the signal channel's vdda track is the nearest supply. ph_a and ph_r are neighbouring tracks in channel 2 of the switch network and couple by 42.8 fF.
