@@ -208,8 +208,9 @@ each line, on the drawn and extracted stage unless a line says schematic.
        half the supply, the bias supply current within ±50 % of its design value. A line that
        ends outside its window reads as the whole record.
      - ``startup`` bench (705 to 907 ns over the corners) and the planted fault
-       ``startup_pull_removed``, which gives 15,000 ns, in the run of the README. ``tests/posts.test`` holds cases for a
-       stuck line, a ``vcm`` off its window and a starved current.
+       ``startup_pull_removed``, which gives 15,000 ns, in the run of the README.
+       ``tests/posts.test`` holds cases for a stuck line, a ``vcm`` off its window and a starved
+       current.
    * - F4
      - The non-overlap row read only NMOS gates at fixed voltages.
      - Risks the held copy and DC codes at ``ff_hot``
